@@ -1,0 +1,21 @@
+"""Integration of .noise densities."""
+import numpy as np
+
+
+def integrate_rms(frequency, density):
+    """RMS of a noise density in V/sqrt(Hz), integrated by the trapezoid rule over the given band."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.size != density.size:
+        raise ValueError("frequency and density must be arrays of the same length")
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must increase")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise ValueError("density must be finite and not negative")
+    power = density ** 2
+    return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency))))
+
+
+def combine_rms(*parts):
+    """Root sum of squares of uncorrelated contributions."""
+    return float(np.sqrt(sum(p * p for p in parts)))

@@ -1,0 +1,61 @@
+"""Reading ngspice wrdata files written with wr_singlescale and wr_vecnames."""
+import math
+
+import numpy as np
+
+
+class WaveError(ValueError):
+    """A waveform file that is missing, garbled or lacks a vector."""
+
+
+def read(path, names=None):
+    """Returns a dict of numpy arrays keyed by vector name, the first column under 'time' or its own name."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise WaveError(f"{path}: {error}") from error
+    if len(lines) < 2:
+        raise WaveError(f"{path}: no data")
+
+    header = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise WaveError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise WaveError(f"{path}:{number}: {error}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise WaveError(f"{path}:{number}: value not finite")
+        rows.append(values)
+
+    data = np.array(rows)
+    waves = {name.lower(): data[:, k] for k, name in enumerate(header)}
+    for name in names or []:
+        if name.lower() not in waves:
+            raise WaveError(f"{path}: no vector {name}")
+    return waves
+
+
+def sample(time, values, instants):
+    """Linear interpolation of a waveform at the given instants, which must lie inside the record."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise WaveError("sampling instant outside the record")
+    if np.any(np.diff(time) < 0):
+        raise WaveError("time is not monotonic")
+    return np.interp(instants, time, values)
+
+
+def edges(time, values, threshold, rising=True):
+    """Crossing times of a threshold, interpolated, rising or falling."""
+    above = values > threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)

@@ -1,0 +1,85 @@
+clockgen edge order bench
+
+* SUPPLY AND CLOCK
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VCLK clk_src 0 pulse(0 {vdd} 2n 100p 100p 24.9n 50n)
+RCLK clk_src clk 50
+
+XDUT clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phic vdd vss clockgen
+
+* SWITCH AND GATE LOADS
+CL1 phi1 0 300f
+CL1B phi1b 0 200f
+CL1E phi1e 0 150f
+CL1EB phi1eb 0 100f
+CL2 phi2 0 400f
+CL2B phi2b 0 300f
+CL2E phi2e 0 100f
+CLC phic 0 60f
+
+.option method=gear reltol=1e-4
+
+* The loop through both phase gates acts as a latch while gmin stepping holds CLK
+* near mid-supply, and the OP then fails at ss_1v08_m40c. Starting it in phase 1 avoids that.
+.nodeset v(xdut.p1_on)={vdd}
+
+.control
+set noaskquit
+tran 50p 160n
+
+* EDGE TIMES IN THE SECOND PERIOD
+* Every time starts at -1 because a failed meas leaves the vector as it was.
+let half = v(vdd)[0]/2
+let t1e_fall = -1
+let t1_fall = -1
+let tc_rise = -1
+let t2e_rise = -1
+let t2_rise = -1
+let t2e_fall = -1
+let t2_fall = -1
+let t1_rise = -1
+let t1e_rise = -1
+let tc_fall = -1
+meas tran t1e_fall when v(phi1e)=half fall=1 td=50n > /dev/null
+meas tran t1_fall when v(phi1)=half fall=1 td=50n > /dev/null
+meas tran tc_rise when v(phic)=half rise=1 td=50n > /dev/null
+meas tran t2e_rise when v(phi2e)=half rise=1 td=50n > /dev/null
+meas tran t2_rise when v(phi2)=half rise=1 td=50n > /dev/null
+meas tran t2e_fall when v(phi2e)=half fall=1 td=50n > /dev/null
+meas tran t2_fall when v(phi2)=half fall=1 td=50n > /dev/null
+meas tran t1_rise when v(phi1)=half rise=1 td=50n > /dev/null
+meas tran t1e_rise when v(phi1e)=half rise=1 td=50n > /dev/null
+meas tran tc_fall when v(phic)=half fall=1 td=50n > /dev/null
+
+compose edges values $&t1e_fall $&t1_fall $&tc_rise $&t2e_rise $&t2_rise $&t2e_fall $&t2_fall $&t1_rise $&t1e_rise $&tc_fall
+if vecmin(edges) < 0
+  echo clockgen bench failed: an edge in the second period was not found
+  quit 1
+end
+
+* FIGURES
+let sample_lead_ps = (t1_fall - t1e_fall)*1e12
+let compare_delay_ps = (tc_rise - t1_fall)*1e12
+compose phase2_starts values $&t2_rise $&t2e_rise
+compose phase1_ends values $&t1_fall $&t1e_fall
+let nonoverlap12_ps = (vecmin(phase2_starts) - vecmax(phase1_ends))*1e12
+let handover_lead_ps = (t2_fall - t2e_fall)*1e12
+compose phase1_starts values $&t1_rise $&t1e_rise
+let nonoverlap21_ps = (vecmin(phase1_starts) - t2_fall)*1e12
+let compare_reset_ps = (tc_fall - t2_fall)*1e12
+let phase2_ns = (t2_fall - t2_rise)*1e9
+compose margins values $&sample_lead_ps $&compare_delay_ps $&nonoverlap12_ps $&handover_lead_ps $&nonoverlap21_ps $&compare_reset_ps
+let order_margin_ps = vecmin(margins)
+echo sample_lead_ps = $&sample_lead_ps
+echo compare_delay_ps = $&compare_delay_ps
+echo nonoverlap12_ps = $&nonoverlap12_ps
+echo handover_lead_ps = $&handover_lead_ps
+echo nonoverlap21_ps = $&nonoverlap21_ps
+echo compare_reset_ps = $&compare_reset_ps
+echo phase2_ns = $&phase2_ns
+echo order_margin_ps = $&order_margin_ps
+quit 0
+.endc
+
+.end

@@ -1,0 +1,35 @@
+* bazmdac OTA offset in the stage, idle input, dither alternating
+.param thigh=25n tlow=25n
+.csparam early={25n + 10 * 50n + 24n} late={25n + 11 * 50n + 24n}
+.include benches/stage_parts.spi
+.include cells/stage.spice
+
+* IDLE INPUT
+Vinp inp_source 0 0.6
+Rinp inp_source vinp 25
+Vinn inn_source 0 0.6
+Rinn inn_source vinn 25
+
+* DITHER AND DAC CHOICE
+* Dither alternates, so the residue term of out / A cancels in the mean of two conversions.
+Vbits bits_source 0 pulse(0 {vdd} 51n 100p 100p 49.9n 100n)
+XNB1 p1 bits_source 0 0 sg13_lv_nmos w=0.5u l=0.13u
+XPB1 p1 bits_source vlogic vlogic sg13_lv_pmos w=1u l=0.13u
+XNB2 p2 bits_source 0 0 sg13_lv_nmos w=0.5u l=0.13u
+XPB2 p2 bits_source vlogic vlogic sg13_lv_pmos w=1u l=0.13u
+XNB3 p3 bits_source 0 0 sg13_lv_nmos w=0.5u l=0.13u
+XPB3 p3 bits_source vlogic vlogic sg13_lv_pmos w=1u l=0.13u
+XNBS s 0 0 0 sg13_lv_nmos w=0.5u l=0.13u
+XPBS s 0 vlogic vlogic sg13_lv_pmos w=1u l=0.13u
+
+.option method=gear reltol=1e-4
+.save v(xstage.mp) v(xstage.mn)
+
+.control
+tran 1n 0.62u
+meas tran first find v(xstage.mp)-v(xstage.mn) at=$&early
+meas tran second find v(xstage.mp)-v(xstage.mn) at=$&late
+let offset = 500 * (first + second)
+echo "ota_offset_mv = $&offset"
+.endc
+.end

@@ -1,0 +1,46 @@
+* PHI2 OPERATING POINT FROM A TRANSIENT
+* The stage runs eight periods with an idle input and fixed bits. At the end of the last phi2
+* the values that the small-signal network holds are read, with the tail current and input
+* common mode to compare against its own operating point.
+Vinp vinp 0 0.6
+Vinn vinn 0 0.6
+XNB1 p1 0 vlogic vlogic sg13_lv_pmos w=1u l=0.13u
+XNB2 p2 vlogic 0 0 sg13_lv_nmos w=0.5u l=0.13u
+XNB3 p3 0 vlogic vlogic sg13_lv_pmos w=1u l=0.13u
+XNBS s 0 vlogic vlogic sg13_lv_pmos w=1u l=0.13u
+.param thigh=25n tlow=25n
+
+.option method=gear
+.save v(outp) v(outn) v(xstage.mp) v(xstage.mn) v(xstage.cmfb) v(xstage.gcm)
+.save @n.xstage.xota.xmtail.nsg13_lv_pmos[ids] v(mp_ac) v(mn_ac) i(vtail_ac) v(otap_ac) v(otan_ac) v(cmfb_ac)
+.save v(outp_ac) v(outn_ac) i(vinjp) i(vinjn)
+
+.control
+tran 1n 400n
+meas tran mp find v(xstage.mp) at=399n
+meas tran mn find v(xstage.mn) at=399n
+meas tran outp find v(outp) at=399n
+meas tran outn find v(outn) at=399n
+meas tran cmfb find v(xstage.cmfb) at=399n
+meas tran gcm find v(xstage.gcm) at=399n
+meas tran tail find @n.xstage.xota.xmtail.nsg13_lv_pmos[ids] at=399n
+echo "operating-point transient $&mp $&mn $&tail"
+let mcm = (mp + mn) / 2
+let od = outp - outn
+let ocm = (outp + outn) / 2
+alter vtarget_mcm dc = $&mcm
+alter vtarget_od dc = $&od
+alter vtarget_ocm dc = $&ocm
+alter vtarget_cmfb dc = $&cmfb
+alter vhold_gcm dc = $&gcm
+alter vservo dc = 10
+alter lmp_ac = 1e15
+alter lmn_ac = 1e15
+alter lcmfb_ac = 1e15
+alter lgcm_ac = 1e15
+op
+let held_tail = i(vtail_ac)
+let held_mp = v(mp_ac)
+let held_mn = v(mn_ac)
+echo "operating-point held $&held_mp $&held_mn $&held_tail"
+.endc

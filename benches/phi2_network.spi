@@ -1,0 +1,67 @@
+* AMPLIFICATION-PHASE NETWORK FOR SMALL-SIGNAL ANALYSIS
+* The stage's own cells, wired as in the stage, with CLK held high so the clock generator holds
+* phi2. The loop is opened at each OTA output by a zero-volt injection source and an injection
+* current source, both silent unless a bench gives them an AC value. M, the CMFB node and the
+* bootstrapped gate of the VCM switches have no DC path in phi2; they hang on 1 GH inductors
+* from sources that a bench sets to the values of a transient.
+Vclock_ac clk_ac 0 {vdd}
+Xclock_ac clk_ac phi1_ac phi1b_ac phi1e_ac phi1eb_ac phi2_ac phi2b_ac ph2_ac phic_ac vdd 0 clockgen
+Ibias_ac vdd ibias_ac 20u
+Xbias_ac ibias_ac vcmo_ac vcmi_ac vbp_ac vbn_ac vcasn_ac vcasp_ac vdd 0 bias
+Vtail_ac vdd vddtail_ac 0
+Xota_ac mn_ac mp_ac otap_ac otan_ac outp_ac outn_ac cmfb_ac vcmo_ac vcmi_ac vbp_ac vbn_ac vcasn_ac vcasp_ac
++ phi1_ac phi1b_ac phi2_ac phi2b_ac vddtail_ac vdd 0 ota
+
+* LOOP INJECTION
+Vinjp outp_ac otap_ac dc 0 ac 0
+Vinjn outn_ac otan_ac dc 0 ac 0
+Iinjp 0 outp_ac dc 0 ac 0
+Iinjn 0 outn_ac dc 0 ac 0
+
+* SWITCH DRIVES
+* Decisions idle, s = 1, dither 1 0 1: in phi2 the dither plates sit on the references.
+Xdecoder_ac 0 0 vdd vdd 0 vdd phi1e_ac phi1eb_ac phi2_ac
++ dacp_hi_ac dacp_hib_ac dacp_lo_ac dacp_lob_ac dacp_cm_ac dacp_cmb_ac dacm_hi_ac dacm_hib_ac dacm_lo_ac dacm_lob_ac dacm_cm_ac dacm_cmb_ac
++ dith1_hi_ac dith1_hib_ac dith1_lo_ac dith1_lob_ac dith2_hi_ac dith2_hib_ac dith2_lo_ac dith2_lob_ac dith3_hi_ac dith3_hib_ac dith3_lo_ac dith3_lob_ac
++ vdd 0 decoder
+Xboostp_ac vcm ginp_ac phi1_ac phi1b_ac vdd 0 bootstrap
+Xboostn_ac vcm ginn_ac phi1_ac phi1b_ac vdd 0 bootstrap
+Xboostcm_ac vcm gcm_ac phi2_ac phi2b_ac vdd 0 bootstrap
+Xarray_ac mp_ac mn_ac outp_ac outn_ac vcm vcm vcm vcmi_ac vrefp vrefn phi1e_ac ginp_ac ginn_ac gcm_ac gcm_ac
++ dacp_hi_ac dacp_hib_ac dacp_lo_ac dacp_lob_ac dacp_cm_ac dacp_cmb_ac dacm_hi_ac dacm_hib_ac dacm_lo_ac dacm_lob_ac dacm_cm_ac dacm_cmb_ac
++ dith1_hi_ac dith1_hib_ac dith1_lo_ac dith1_lob_ac phi1_ac phi1b_ac dith2_hi_ac dith2_hib_ac dith2_lo_ac dith2_lob_ac phi1_ac phi1b_ac
++ dith3_hi_ac dith3_hib_ac dith3_lo_ac dith3_lob_ac phi1_ac phi1b_ac cxbp_ac cxbn_ac vdd 0 array
+Xsubadc_ac cxbp_ac cxbn_ac vrefp vrefn phic_ac dp_ac dm_ac vdd 0 subadc
+
+* NEXT STAGE INPUT
+XNSP_ac outp_ac ph2_ac nextp_ac 0 sg13_lv_nmos w=8u l=0.13u
+XPSP_ac outp_ac ph2b_ac nextp_ac vlogic sg13_lv_pmos w=16u l=0.13u
+XCNP_ac nextp_ac 0 cap_cmim w=22.3u l=22.3u
+XNSN_ac outn_ac ph2_ac nextn_ac 0 sg13_lv_nmos w=8u l=0.13u
+XPSN_ac outn_ac ph2b_ac nextn_ac vlogic sg13_lv_pmos w=16u l=0.13u
+XCNN_ac nextn_ac 0 cap_cmim w=22.3u l=22.3u
+XNPH_ac ph2b_ac ph2_ac 0 0 sg13_lv_nmos w=2u l=0.13u
+XPPH_ac ph2b_ac ph2_ac vlogic vlogic sg13_lv_pmos w=4u l=0.13u
+
+* HOLDS
+* The inductors are open for AC, so what holds the DC values stays out of every small-signal result.
+* M sits at the transient's common mode. Its differential and the CMFB node are trimmed so that the
+* outputs land where the transient left them; held at fixed values, the open loop at DC would rail them.
+* The trim is off (servo_gain 0) during the transient and set to 10 for the operating point. A bench
+* that moves the network to phi1, where M has the clamp, releases M by raising Rmp_ac and Rmn_ac.
+Vtarget_mcm target_mcm 0 0.3
+Vtarget_od target_od 0 0
+Vtarget_ocm target_ocm 0 0.6
+Vtarget_cmfb target_cmfb 0 0.6
+Vservo servo_gain 0 0
+Bservo_od servo_od 0 v = v(servo_gain) * (v(target_od) - (v(otap_ac) - v(otan_ac)))
+Bhold_mp hold_mp 0 v = v(target_mcm) - v(servo_od) / 2
+Bhold_mn hold_mn 0 v = v(target_mcm) + v(servo_od) / 2
+Bhold_cmfb hold_cmfb 0 v = max(0.2, min(v(vdd) - 0.2, v(target_cmfb) + v(servo_gain) * ((v(otap_ac) + v(otan_ac)) / 2 - v(target_ocm))))
+Lmp_ac mp_ac release_mp 1G
+Rmp_ac release_mp hold_mp 1m
+Lmn_ac mn_ac release_mn 1G
+Rmn_ac release_mn hold_mn 1m
+Lcmfb_ac cmfb_ac hold_cmfb 1G
+Lgcm_ac gcm_ac hold_gcm 1G
+Vhold_gcm hold_gcm 0 1.8

@@ -1,0 +1,122 @@
+subadc threshold search
+.include cells/subadc.spice
+
+.option method=gear reltol=1e-4 noinit
+.param vdiff=0.15
+
+* SUPPLY AND REFERENCES
+VDD vdd 0 {vdd}
+VREFP refp_source 0 0.9
+RREFP refp_source vrefp 50
+CREFP vrefp 0 100p
+VREFN refn_source 0 0.3
+RREFN refn_source vrefn 50
+CREFN vrefn 0 100p
+VCM vcm_source 0 0.6
+RCM vcm_source vcm 50
+CCM vcm 0 100p
+
+* INPUT
+VINP inp_source vcm {vdiff/2}
+VINN inn_source vcm {-vdiff/2}
+RINP inp_source vinp 100
+RINN inn_source vinn 100
+CINP vinp 0 1.5p
+CINN vinn 0 1.5p
+
+* CLOCK
+* The source is inverted by the buffer, so phic rises at 5 ns and every 50 ns after.
+VCLK clock_source 0 pulse({vdd} 0 5n 100p 100p 24.8n 50n)
+RCLK clock_source clock_in 50
+XBP phic clock_in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XBN phic clock_in 0 0 sg13_lv_nmos w=2u l=0.13u
+
+* DEVICE UNDER TEST
+XDUT vinp vinn vrefp vrefn phic dp dm vdd 0 subadc
+CDP dp 0 10f
+CDM dm 0 10f
+
+.control
+let failed = 0
+let thresholds = vector(2)
+let side = 0
+let half = 0
+let lowest = 0
+let highest = 0
+
+* BISECTION
+* Each step runs three cycles and reads the third decision from 10 ns after phic rises.
+* Old plots are destroyed and the output levels preset to impossible values before each
+* step, to keep a transient that never started from reusing the previous result.
+while side < 2
+  if side = 0
+    let low = 0.05
+    let high = 0.25
+  else
+    let low = -0.25
+    let high = -0.05
+  end
+  let step = 0
+  while step < 12
+    let middle = (low + high) / 2
+    alterparam vdiff = $&middle
+    reset
+    destroy all
+    let lowest = -1
+    let highest = 10
+    tran 0.5n 125n
+    let half = v(vdd)[0] / 2
+    let window = time ge 115n
+    if time[length(time) - 1] < 124.9n
+      let failed = 1
+    end
+    if side = 0
+      let lowest = vecmin(v(dp) + 10 * (1 - window))
+      let highest = vecmax(v(dp) * window)
+    else
+      let lowest = vecmin(v(dm) + 10 * (1 - window))
+      let highest = vecmax(v(dm) * window)
+    end
+    if highest < half * 0.5
+      let decision = 0
+    else
+      if lowest > half * 1.5
+        let decision = 1
+      else
+        let failed = 1
+        let decision = 0
+      end
+    end
+    if side = 0
+      if decision = 1
+        let high = middle
+      else
+        let low = middle
+      end
+    else
+      if decision = 1
+        let low = middle
+      else
+        let high = middle
+      end
+    end
+    let step = step + 1
+  end
+  let thresholds[side] = (low + high) / 2
+  let side = side + 1
+end
+
+* REPORT
+if failed = 0
+  let upper_error = 1000 * (thresholds[0] - 0.15)
+  let lower_error = 1000 * (thresholds[1] + 0.15)
+  echo "upper_error_mv = $&upper_error"
+  echo "lower_error_mv = $&lower_error"
+  quit 0
+else
+  echo "subadc bench failed: a transient did not finish or a decision was not a logic level"
+  quit 1
+end
+.endc
+
+.end

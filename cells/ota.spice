@@ -1,0 +1,82 @@
+.subckt ota inp inn outp outn sensep sensen cmfb vcmo vcmi vbp vbn vcasn vcasp phi1 phi1b phi2 phi2b vddtail vdd vss
+
+* INPUT PAIR AND TAIL
+XMtail tail vbp vddtail vdd sg13_lv_pmos w=600u l=0.5u ng=60  ; 1.2 mA at the 2 uA/um of XMpdio
+XMinp dp inp tail tail sg13_lv_pmos w=600u l=0.2u ng=60  ; gm 8 mS at ss hot for 80 MHz loop bandwidth
+XMinn dn inn tail tail sg13_lv_pmos w=600u l=0.2u ng=60
+Ctail tail vss 20f  ; wire estimate
+
+* FIRST STAGE CASCODES
+XMcpp firstp vcasp dp dp sg13_lv_pmos w=450u l=0.3u ng=45  ; own well, low Vth keeps dp below the pair's triode edge
+XMcpn firstn vcasp dn dn sg13_lv_pmos w=450u l=0.3u ng=45
+XMcnp firstp vcasn sp vss sg13_lv_nmos w=180u l=0.5u ng=90  ; 3.3 uA/um, as XMrefc in bias
+XMcnn firstn vcasn sn vss sg13_lv_nmos w=180u l=0.5u ng=90
+
+* FIRST STAGE LOADS
+* A quarter of each load follows the common-mode control, the rest runs
+* from vbn.
+XMlfp sp vbn vss vss sg13_lv_nmos w=90u l=0.5u ng=45  ; 450 uA at the 5 uA/um of XMref
+XMlfn sn vbn vss vss sg13_lv_nmos w=90u l=0.5u ng=45
+XMlcp sp vld vss vss sg13_lv_nmos w=30u l=0.5u ng=15  ; 150 uA, a quarter of the load sets the common-mode loop gain
+XMlcn sn vld vss vss sg13_lv_nmos w=30u l=0.5u ng=15
+
+* COMMON-MODE CONTROL
+* A rising cmfb would raise the load current through a direct gate, which
+* is the wrong sign around two stages. XMsense and XMmirror invert it.
+XMsense vld cmfb sensetop vdd sg13_lv_pmos w=30u l=0.5u ng=3  ; 60 uA when cmfb equals vbp
+* XMsense is cut off during phi1. With the output stage closed as a diode
+* the loop has no inversion left and would latch the outputs low.
+XMsenseon sensetop phi1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2  ; 15 mV drop at 60 uA
+XMmirror vld vld vss vss sg13_lv_nmos w=12u l=0.5u ng=6  ; 5 uA/um, vld pole well above the loop
+Cvld vld vss 10f  ; wire estimate
+
+* OUTPUT STAGE
+XMdrvp outp firstp vss vss sg13_lv_nmos w=72u l=0.3u ng=8  ; 340 uA, output pole leaves 76 degrees at ss hot
+XMdrvn outn firstn vss vss sg13_lv_nmos w=72u l=0.3u ng=8
+XMsrcp outp vbp vdd vdd sg13_lv_pmos w=170u l=0.5u ng=17  ; 340 uA, what the power budget leaves
+XMsrcn outn vbp vdd vdd sg13_lv_pmos w=170u l=0.5u ng=17
+Cfirstp firstp vss 15f  ; wire estimate
+Cfirstn firstn vss 15f  ; wire estimate
+
+* COMPENSATION
+XRzp firstp zp vss rppd w=2u l=2.6u b=0  ; 380 ohm, left-half-plane zero near the output pole
+XRzn firstn zn vss rppd w=2u l=2.6u b=0
+XCcp zp outp cap_cmim w=35u l=35u  ; 1.85 pF, traded between noise and bandwidth
+XCcn zn outn cap_cmim w=35u l=35u
+
+* OUTPUT RESET
+* During phi1 each output stage is closed as a diode, so both outputs sit at
+* the driver Vgs with no charge left on the Miller capacitors. Switches
+* between mid-rail nodes are almost off at 1.08 V and -40 C; these sit
+* near 0.4 V and keep 0.6 V of gate drive.
+XMrstp firstp phi1 outp vss sg13_lv_nmos w=30u l=0.13u ng=6  ; weak at ss cold, so wide
+XMrstn firstn phi1 outn vss sg13_lv_nmos w=30u l=0.13u ng=6
+
+* SWITCHED-CAPACITOR COMMON-MODE FEEDBACK
+* The sense capacitors have ports of their own, tied to the outputs in the stage, so a bench can
+* open the common-mode loop outside the OTA.
+XCmp sensep cmfb cap_cmim w=8u l=8u  ; 100 fF, keeps the sense load under 0.2 pF per output
+XCmn sensen cmfb cap_cmim w=8u l=8u
+XCsp csap csbp cap_cmim w=8u l=8u  ; equal to Cm, refresh settles in a few periods
+XCsn csan csbn cap_cmim w=8u l=8u
+Ccmfb cmfb vss 5f  ; wire estimate
+
+XM1an csap phi1 vcmo vss sg13_lv_nmos w=1u l=0.13u ng=1  ; 100 fF only, minimum switches
+XM1ap csap phi1b vcmo vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM1bn csbp phi1 vbp vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM1bp csbp phi1b vbp vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM2an csap phi2 sensep vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM2ap csap phi2b sensep vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM2bn csbp phi2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM2bp csbp phi2b cmfb vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+XM1cn csan phi1 vcmo vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM1cp csan phi1b vcmo vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM1dn csbn phi1 vbp vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM1dp csbn phi1b vbp vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM2cn csan phi2 sensen vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM2cp csan phi2b sensen vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM2dn csbn phi2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM2dp csbn phi2b cmfb vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+.ends ota
