@@ -19,3 +19,17 @@ def integrate_rms(frequency, density):
 def combine_rms(*parts):
     """Root sum of squares of uncorrelated contributions."""
     return float(np.sqrt(sum(p * p for p in parts)))
+
+
+BOLTZMANN = 1.380649e-23
+
+
+def sampled_rms(temperature, summing, sampling):
+    """Differential input-referred noise of the charge frozen on both summing nodes.
+
+    Each side freezes kT times its summing-node capacitance as charge; referred to the input through
+    the sampling capacitor and added for two uncorrelated sides: sqrt(2 k T C_M) / C_x.
+    """
+    if temperature <= 0 or summing <= 0 or sampling <= 0:
+        raise ValueError("temperature and capacitances must be positive")
+    return (2 * BOLTZMANN * temperature * summing) ** 0.5 / sampling

@@ -1,7 +1,8 @@
 * bazmdac OTA offset in the stage, idle input, dither alternating
-.param thigh=25n tlow=25n
+.param thigh=25n tlow=25n tramp=1n powered=1
 .csparam early={25n + 10 * 50n + 24n} late={25n + 11 * 50n + 24n}
 .include benches/stage_parts.spi
+.include cells/subadc.spice
 .include cells/stage.spice
 
 * IDLE INPUT
@@ -22,7 +23,7 @@ XPB3 p3 bits_source vlogic vlogic sg13_lv_pmos w=1u l=0.13u
 XNBS s 0 0 0 sg13_lv_nmos w=0.5u l=0.13u
 XPBS s 0 vlogic vlogic sg13_lv_pmos w=1u l=0.13u
 
-.option method=gear reltol=1e-4
+.option reltol=1e-3
 .save v(xstage.mp) v(xstage.mn)
 
 .control

@@ -2,13 +2,8 @@
 * The stage runs eight periods with an idle input and fixed bits. At the end of the last phi2
 * the values that the small-signal network holds are read, with the tail current and input
 * common mode to compare against its own operating point.
-Vinp vinp 0 0.6
-Vinn vinn 0 0.6
-XNB1 p1 0 vlogic vlogic sg13_lv_pmos w=1u l=0.13u
-XNB2 p2 vlogic 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XNB3 p3 0 vlogic vlogic sg13_lv_pmos w=1u l=0.13u
-XNBS s 0 vlogic vlogic sg13_lv_pmos w=1u l=0.13u
-.param thigh=25n tlow=25n
+.include benches/idle_inputs.spi
+.param thigh=25n tlow=25n tramp=1n powered=1
 
 .option method=gear
 .save v(outp) v(outn) v(xstage.mp) v(xstage.mn) v(xstage.cmfb) v(xstage.gcm)

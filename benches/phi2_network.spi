@@ -5,6 +5,7 @@
 * bootstrapped gate of the VCM switches have no DC path in phi2; they hang on 1 GH inductors
 * from sources that a bench sets to the values of a transient.
 Vclock_ac clk_ac 0 {vdd}
+.nodeset v(xclock_ac.p1_on)=0
 Xclock_ac clk_ac phi1_ac phi1b_ac phi1e_ac phi1eb_ac phi2_ac phi2b_ac ph2_ac phic_ac vdd 0 clockgen
 Ibias_ac vdd ibias_ac 20u
 Xbias_ac ibias_ac vcmo_ac vcmi_ac vbp_ac vbn_ac vcasn_ac vcasp_ac vdd 0 bias
@@ -17,6 +18,10 @@ Vinjp outp_ac otap_ac dc 0 ac 0
 Vinjn outn_ac otan_ac dc 0 ac 0
 Iinjp 0 outp_ac dc 0 ac 0
 Iinjn 0 outn_ac dc 0 ac 0
+
+* SUMMING-NODE PROBE
+Imp_ac 0 mp_ac dc 0 ac 0
+Imn_ac 0 mn_ac dc 0 ac 0
 
 * SWITCH DRIVES
 * Decisions idle, s = 1, dither 1 0 1: in phi2 the dither plates sit on the references.
@@ -47,7 +52,9 @@ XPPH_ac ph2b_ac ph2_ac vlogic vlogic sg13_lv_pmos w=4u l=0.13u
 * The inductors are open for AC, so what holds the DC values stays out of every small-signal result.
 * M sits at the transient's common mode. Its differential and the CMFB node are trimmed so that the
 * outputs land where the transient left them; held at fixed values, the open loop at DC would rail them.
-* The trim is off (servo_gain 0) during the transient and set to 10 for the operating point. A bench
+* The CMFB trim is limited to 0.3 V about the transient's value, because beyond it a second operating
+* point exists with the bias collapsed. The trim is off (servo_gain 0) during the transient and set to
+* 10 for the operating point. A bench
 * that moves the network to phi1, where M has the clamp, releases M by raising Rmp_ac and Rmn_ac.
 Vtarget_mcm target_mcm 0 0.3
 Vtarget_od target_od 0 0
@@ -57,11 +64,11 @@ Vservo servo_gain 0 0
 Bservo_od servo_od 0 v = v(servo_gain) * (v(target_od) - (v(otap_ac) - v(otan_ac)))
 Bhold_mp hold_mp 0 v = v(target_mcm) - v(servo_od) / 2
 Bhold_mn hold_mn 0 v = v(target_mcm) + v(servo_od) / 2
-Bhold_cmfb hold_cmfb 0 v = max(0.2, min(v(vdd) - 0.2, v(target_cmfb) + v(servo_gain) * ((v(otap_ac) + v(otan_ac)) / 2 - v(target_ocm))))
+Bhold_cmfb hold_cmfb 0 v = v(target_cmfb) + 0.3 * tanh(v(servo_gain) * ((v(otap_ac) + v(otan_ac)) / 2 - v(target_ocm)) / 0.3)
 Lmp_ac mp_ac release_mp 1G
-Rmp_ac release_mp hold_mp 1m
+Rmp_ac release_mp hold_mp 1
 Lmn_ac mn_ac release_mn 1G
-Rmn_ac release_mn hold_mn 1m
+Rmn_ac release_mn hold_mn 1
 Lcmfb_ac cmfb_ac hold_cmfb 1G
 Lgcm_ac gcm_ac hold_gcm 1G
 Vhold_gcm hold_gcm 0 1.8

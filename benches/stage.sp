@@ -1,7 +1,7 @@
 * bazmdac whole stage, 64 conversions of a -1 dBFS sine at 1.9 MHz
 .param conversions=64 warmup=8
 .param fin=1.9e6 amplitude=0.44563
-.param thigh=25n tlow=25n treset=100n
+.param thigh=25n tlow=25n tramp=1n powered=1 treset=100n
 .csparam tstop={25n + (warmup + conversions + 1) * 50n} first={25n + warmup * 50n} last={25n + (warmup + conversions) * 50n} supply={vdd}
 .include benches/stage_parts.spi
 .include benches/dither_logic.spi
@@ -12,8 +12,9 @@ Rinp inp_source vinp 25
 Vinn inn_source 0 sin(0.6 {-amplitude / 2} {fin})
 Rinn inn_source vinn 25
 
+.include cells/subadc.spice
 .include cells/stage.spice
-.option method=gear reltol=1e-4
+.option reltol=1e-3
 .save v(clk) v(dp) v(dm) v(p1) v(p2) v(p3) v(s) v(nextp) v(nextn) i(vdd) i(vrefp) i(vrefn) i(vcm)
 
 .control

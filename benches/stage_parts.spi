@@ -1,6 +1,7 @@
 * SUPPLIES
-* The stage has its own supply source, so its power is read apart from the bench logic.
-Vdd vdd 0 {vdd}
+* The stage has its own supply source, so its power is read apart from the bench logic. Benches
+* other than start-up keep it at vdd (powered = 1).
+Vdd vdd 0 pwl(0 {powered * vdd} {tramp} {vdd})
 Vlogic vlogic 0 {vdd}
 
 * REFERENCES
@@ -23,6 +24,9 @@ Vclk clk_source 0 pulse(0 {vdd} 25n 100p 100p {thigh - 100p} {thigh + tlow})
 Rclk clk_source clk 50
 
 * STAGE
+* The clock generator's loop acts as a latch while gmin stepping holds CLK near mid-supply, so the
+* operating point starts it in phase 1, where CLK is low at time zero.
+.nodeset v(xstage.xclock.p1_on)={vdd}
 Xstage vinp vinn outp outn vrefp vrefn vcm ibias clk p1 p2 p3 s dp dm ph2 vdd 0 stage
 
 * NEXT STAGE INPUT

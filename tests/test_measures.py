@@ -104,3 +104,16 @@ def test_startup_never_settled_fails():
         startup.settle_time(time, np.sin(40 * time), 0.01, 0.0)
     with pytest.raises(ValueError):
         startup.settle_time(time, np.full(101, np.nan), 0.01, 0.0)
+
+
+def test_sampled_noise_of_plan():
+    # 50 fF units: CT 78 Cu and Cx 30 Cu at 95 C give the 133 uV of the budget
+    unit = 50e-15
+    value = noise.sampled_rms(368.15, 78 * unit, 30 * unit)
+    assert value == pytest.approx(133e-6, rel=0.02)
+    assert noise.sampled_rms(368.15, 4 * 78 * unit, 30 * unit) == pytest.approx(2 * value)
+
+
+def test_sampled_noise_bad_input_fails():
+    with pytest.raises(ValueError):
+        noise.sampled_rms(300.0, -1e-12, 1e-12)

@@ -1,0 +1,36 @@
+* bazmdac noise of the phi2 and phi1 networks from .noise
+.include benches/stage_parts.spi
+.include cells/subadc.spice
+.include cells/stage.spice
+.include benches/phi2_network.spi
+.include benches/operating_point.spi
+.control
+set wr_singlescale
+set wr_vecnames
+
+* AMPLIFICATION PHASE
+* Output noise of the closed loop; the bench halves it to refer it to the input. The .save list
+* of the transient would leave the noise analysis without vectors, so everything is saved from here.
+save all
+noise v(outp_ac, outn_ac) vinjp dec 10 1k 10G
+setplot noise1
+wrdata noise_phi2.txt onoise_spectrum
+
+* SAMPLING PHASE
+* The charge frozen on M when phi1e opens carries kT times the capacitance on M, read here at
+* 1 MHz with the clamp on. Its .noise does not converge with bandwidth, because the PSP gate
+* resistance of the 600 um pair adds a floor above 1 GHz that the frozen charge never sees.
+alter vservo dc = 0
+alter rmp_ac = 1e15
+alter rmn_ac = 1e15
+alter vclock_ac dc = 0
+alter imp_ac acmag = 0.5
+alter imn_ac acmag = -0.5
+ac lin 1 1Meg 1Meg
+let admittance = 1 / (v(mp_ac) - v(mn_ac))
+let summing = imag(admittance) / (2 * pi * 1e6)
+let unit = @c.xarray_ac.xcxp01.c1[capacitance]
+echo "summing-node-capacitance $&summing"
+echo "input-capacitor-unit $&unit"
+.endc
+.end

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed twice by readers who had only the specification and the plan. The table keeps every fault they could show, what we did about it, and the run that shows the fix holds. Cases 1 to 10 come from the first review, 11 to 13 from the second. "Not built yet" means the part that carries the check is on the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - With Vref = 0.5 V a 0 dBFS input with full dither leaves the backend range, and at -1 dBFS the OTA offset (times CT/Cf) clips a share of parts.
+     - critical
+     - Vref = 0.6 V, so 0 dBFS with full dither peaks at 0.867 Vref. OTA offset under 5 mV at 3 sigma.
+     - settling bench prints ``peak_residue_vref`` (project row ``peak_residue``); offset bench under mismatch (project row ``ota_offset``, also ``make mc``)
+   * - 2
+     - The small-signal benches put the OTA inputs at VCMO and let .op place the floating M and CMFB nodes, so .ac and .noise linearise a railed amplifier.
+     - critical
+     - ota, loop and noise take M, the CMFB node and the bootstrapped VCM-switch gate from a short transient at the same corner and hold them through 1 GH inductors. M's differential and the CMFB node are trimmed at DC so the outputs land where the transient left them.
+     - ota, loop and noise benches print ``input_cm_v`` and ``tail_ua`` and fail when either differs from the transient by more than 2%
+   * - 3
+     - The model decides q from static thresholds, the transistors on a moving input, so a near-threshold sample gives residues that differ by Vref.
+     - major
+     - The model bench is to feed the transistors' own decisions into the model.
+     - not built yet (model bench)
+   * - 4
+     - The backend samples on the falling edge of ph2 while the plate switches open on phi2, so buffer delays alone decide which comes first.
+     - major
+     - phi2e, two gate delays ahead of phi2, is the ph2 port; phi1 rises after the non-overlap gap.
+     - clockgen bench at every corner (project row ``clock_order``); the planted fault ``late_handover`` takes ph2 from phi2 and must fail it
+   * - 5
+     - A bootstrap charged to vdd at ff_1v32_m40c drives the input switch gate near 2 V, so Vgd exceeds 1.32 V when phi1 starts.
+     - major
+     - The rule is 1.32 V in steady state and the kit's 1.65 V in transients.
+     - settling bench prints ``bootstrap_stress_v`` at every corner (project row ``bootstrap_stress``)
+   * - 6
+     - One plate-b wire crossing an M plate adds 0.5 fF to a dither capacitor, a 0.33% ratio error the calibration cannot remove.
+     - major
+     - Layout rule: no plate-b net on or beside M, dither units with the same neighbours as DAC units, extracted ratio held to 0.1%.
+     - not built yet (array layout and its configuration)
+   * - 7
+     - One signoff pass was estimated at 140 to 210 core-minutes against 30 minutes of CI on 8 cores.
+     - major
+     - Sub-ADC thresholds by bisection inside one run per sample; both settling polarities in one run per phase length; the time per conversion is measured and recorded.
+     - README records the time per conversion and the duration of a whole CI run
+   * - 8
+     - Every capacitor is reset for 24 ns, so the first delayed dither tap is near zero and its 20% stretch row divides by almost nothing.
+     - major
+     - The logic applies the tap only above three times its estimation spread; the calibration bench avoids the division by zero.
+     - not built yet (logic and calibration bench)
+   * - 9
+     - With an idle input every decision is 0 and delta is 0/0.
+     - major
+     - The logic counts cycles with q not 0 and reports which estimates are valid.
+     - not built yet (logic bench)
+   * - 10
+     - 0.1% settling of a two-pole loop at 60 degrees needs 7.9 / wu, not 7, so the margin in the 25 ns phase is 4.6 ns.
+     - minor
+     - Budget restated; the loop aims near 70 degrees.
+     - settling row at every corner
+   * - 11
+     - Nothing fixes which dither bit belongs to which backend code. A decoder latch on the wrong edge applies p[n-1]; fitted-weight SINAD still passes while the calibration fails.
+     - major
+     - Timing table in the README: the LFSR steps on CLK's fall, the decoder latches p and s on phi1e's fall, the backend takes code n on ph2's fall. The stage benches pair each code with the bits read at the logic's outputs at the CLK rise that samples it, as the logic pairs them, so a one-cycle slip costs the fit its dither weights.
+     - stage and stage_typ benches; test ``test_dither_paired_one_cycle_late_loses_sinad``
+   * - 12
+     - A p-dependent gate net coupling 0.1 fF to M gives a 0.8% DAC-to-dither step error that fitted weights, the array row and the model agreement all miss.
+     - major
+     - Measure the DAC and dither output steps on the extracted stage by toggling q and each p at a fixed input, and give the model that ratio.
+     - not built yet (extracted array, model)
+   * - 13
+     - With CD+ and CD- nominally equal no bench tests the DAC choice or the scale of the delta estimate; an estimator returning delta / 2 passes.
+     - major
+     - Add a model and calibration case with CD+ one Cu larger on both sides (delta near 3%), both s at q = +1 and -1, estimate held to 10%.
+     - not built yet (model and calibration benches)

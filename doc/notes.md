@@ -1,0 +1,38 @@
+# Design notes
+
+Each entry is a design failure met while building the stage, with its cause and the fix. Figures come from schematic simulations in ngspice at the corner named.
+
+## OTA and bias
+
+- Output reset to VCMO did not hold. The common-mode loop fought the reset switches and pulled the rppd divider from 0.60 V to 0.48 V. The outputs are now reset by closing each output stage as a diode, so they sit at the driver Vgs (0.35 to 0.45 V) during phi1.
+- A transmission gate between the outputs left 0.28 V differential at the end of phi1 at ss_1v08_m40c, because both devices are nearly off at mid-rail. The diode reset switches sit near 0.4 V, where an NMOS keeps 0.6 V of gate drive.
+- With the output stage closed as a diode, the common-mode loop lost an inversion and latched the output common mode at 0.14 V. A PMOS switch now cuts the sense device off during phi1.
+- Driving the first-stage loads straight from the switched-capacitor network was positive feedback across two stages. A PMOS sense device and an NMOS mirror invert it.
+- A single 3.2 um finger mirrored against 6.4 um fingers gave 47.7 uA instead of 40 uA, from width effects. Finger widths are now equal within each mirror family.
+- ngspice's per-device noise totals for the PSP models do not add up to the total; the per-source entries do, so contributions were read from those.
+- The common-mode feedback sense capacitors sat on the OTA outputs inside the cell, so no bench could open the common-mode loop. They now have ports of their own (sensep, sensen), tied to the outputs in the stage and placed behind the injection point in the loop bench.
+
+## Comparator and sub-ADC
+
+- Shared ladder taps let the lower comparator, far from its own threshold, kick the taps unequally and move the upper threshold by about 9 mV. Each comparator now has its own 63 kohm ladder.
+- The first sizing (input pairs 4/0.3 um, latch NMOS 2/0.13 um) gave a threshold sigma of 11.5 mV, because the latch offset reaches the input at 0.6 V/V. Input pairs of 8/0.3 um, latch NMOS of 3/0.2 um and an 8 um tail bring sigma to 8 mV and the ss_1v08_m40c delay from 0.70 to 0.46 ns.
+- mm_ok=0 does not switch mismatch off in the kit's ngspice mismatch models. Contributions were studied with gate-offset sources instead.
+- A 50 ps transient step capped the maximum step and took 87 s of CPU. A 0.5 ns step with the pulse breakpoints gives the same thresholds in 20 to 30 s.
+
+## Clock generator
+
+- The operating point failed at ss_1v08_m40c. The loop through both phase gates has 18 inversions and acts as a latch while gmin stepping holds CLK near mid-supply. A .nodeset that starts the generator in phase 1 fixes it.
+- phi2b off to phi1 on was 160 ps at ff_1v32_m40c. A long-gate sense inverter added only 8 ps; a three-inverter sense chain gives 193 ps.
+
+## Switch drives and whole stage
+
+- The first switch decoder gave every plate, dither included, its own break-before-make cell with double buffers: 232 transistors, half of the stage. The whole stage then took 27 s of CPU per conversion. The dither plates now return to VCM on phi1 itself, so the clock's non-overlap serves as break-before-make, and the DAC drives lost a buffer stage: 140 transistors.
+- With gear integration at reltol=1e-4 the stage needed 22 s per conversion, against 7.8 s with the default trapezoidal rule at reltol=1e-3 (tt_1v20_27c, 8 conversions).
+- Cf plate b is wired to the output, like Cx plate a to M, so no switch sits in the feedback path. It is reset with the output during phi1, and the charge it then holds is the same on both sides, so it leaves no differential term.
+
+## Benches
+
+- In the small-signal benches, M and the CMFB node held at their transient values left the loops open at DC, and the op railed both outputs near vdd (dc gain read 47 dB instead of 73 dB). M's differential and the CMFB node are now trimmed through the hold inductors so that the outputs land at their transient values; the trim acts at DC only.
+- A trim on the CMFB node without a clamp found a second operating point with the node above vdd, where a phi1 switch of the common-mode feedback conducts into vbp and the bias collapses. The trim is now clamped 0.2 V inside the rails.
+- The 1 GH hold inductors with the trim active failed the transient's first timepoint, so the trim is switched on only after the transient.
+- ngspice's .save list of a deck also applies to .noise, which then produced no vectors. The noise bench saves everything before its noise analyses.
