@@ -3,20 +3,15 @@ import math
 
 import numpy as np
 
+from bazmdac import waves
+
 
 def phase_margin_deg(frequency, loop_gain):
     """Phase margin of a negative-feedback loop from its return ratio T(f) (positive at DC).
 
     Where |T| crosses unity more than once, the worst margin is returned.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
-    if frequency.size < 2 or frequency.size != loop_gain.size:
-        raise ValueError("frequency and loop gain must be arrays of the same length")
-    if np.any(np.diff(frequency) <= 0):
-        raise ValueError("frequency must increase")
-    if not np.all(np.isfinite(loop_gain)):
-        raise ValueError("loop gain not finite")
+    frequency, loop_gain = waves.spectrum(frequency, loop_gain, complex)
 
     if loop_gain[0].real <= 0:
         raise ValueError("loop gain not positive at the lowest frequency: positive feedback or a swapped probe")

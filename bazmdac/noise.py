@@ -1,17 +1,14 @@
 """Integration of .noise densities."""
 import numpy as np
 
+from bazmdac import waves
+
 
 def integrate_rms(frequency, density):
     """RMS of a noise density in V/sqrt(Hz), integrated by the trapezoid rule over the given band."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.size < 2 or frequency.size != density.size:
-        raise ValueError("frequency and density must be arrays of the same length")
-    if np.any(np.diff(frequency) <= 0):
-        raise ValueError("frequency must increase")
-    if np.any(density < 0) or not np.all(np.isfinite(density)):
-        raise ValueError("density must be finite and not negative")
+    frequency, density = waves.spectrum(frequency, density)
+    if np.any(density < 0):
+        raise ValueError("density must not be negative")
     power = density ** 2
     return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency))))
 

@@ -59,3 +59,16 @@ def edges(time, values, threshold, rising=True):
     t0, t1 = time[index], time[index + 1]
     v0, v1 = values[index], values[index + 1]
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def spectrum(frequency, values, kind=float):
+    """Checked arrays of a frequency sweep: same length, at least two points, rising frequency, finite values."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=kind)
+    if frequency.size < 2 or frequency.size != values.size:
+        raise WaveError("frequency and values must be arrays of the same length")
+    if np.any(np.diff(frequency) <= 0):
+        raise WaveError("frequency must increase")
+    if not np.all(np.isfinite(values)):
+        raise WaveError("values not finite")
+    return frequency, values

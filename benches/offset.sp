@@ -28,8 +28,9 @@ XPBS s 0 vlogic vlogic sg13_lv_pmos w=1u l=0.13u
 
 .control
 tran 1n 0.62u
-meas tran first find v(xstage.mp)-v(xstage.mn) at=$&early
-meas tran second find v(xstage.mp)-v(xstage.mn) at=$&late
+let summing = v(xstage.mp) - v(xstage.mn)
+meas tran first find summing at=$&early
+meas tran second find summing at=$&late
 let offset = 500 * (first + second)
 echo "ota_offset_mv = $&offset"
 .endc

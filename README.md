@@ -1,0 +1,92 @@
+# bazmdac
+
+bazmdac is the first residue stage of a 12-bit, 20 MS/s pipelined ADC on IHP SG13G2, built with sg13_lv devices for 1.08 to 1.32 V and -40 to 95 C. It samples a 1 Vpp differential input, resolves 1.5 bits with two StrongARM comparators and amplifies the residue by two in a fixed-feedback switched-capacitor MDAC. Two equal DAC capacitors both stay on the summing node, and a pseudo-random bit s picks the one that serves a nonzero decision, while three dither capacitors inject Vref/15 each. A start-up calibration is to measure the stage gain and the DAC mismatch by correlating the backend codes with these bits; it is not built yet.
+
+```
+            phi1: track                          phi2: amplify
+ vinp/vinn --[bootstrap sw]--+--Cx 30Cu--+--M--[OTA]--+-- outp/outn --> next stage, ph2
+                             |           |  \__Cf 15Cu_|
+                             |           +--CD+ 15Cu--[VREFP|VREFN|VCM]
+                             |           +--CD- 15Cu--[VREFP|VREFN|VCM]
+                             |           +--3 x Cp 1Cu-[VREFP|VREFN|VCM]
+                             |           +--clamp to VCMI on phi1e
+                     [sub-ADC: 2 comparators, +-Vref/4] --dp,dm--> [decoder: latches s, p; break-before-make]
+ clk --> [clock generator: phi1, phi1e, phi2, phi2e = ph2, phic]     s, p1..p3 <-- LFSR (logic)
+ ibias --> [bias: cascode mirrors, VCMO, VCMI replica]
+```
+
+Per side, Cx = 30 Cu, Cf = 15 Cu, CD+ = CD- = 15 Cu and three Cp = 1 Cu, with Cu = 50 fF of cap_cmim, so 78 units sit on each summing node. The transfer, in differential volts, is
+
+    out = 2 vin - q (1 + delta s) Vref + (Vref / 15) (p1 + p2 + p3)
+
+with Vref = 0.6 V (VREFP 0.9 V, VREFN 0.3 V), q = dp - dm, and thresholds at plus and minus Vref/4.
+
+## Results
+
+Every figure below comes from schematic simulation in ngspice (transistors with estimated wire loads; nothing is drawn or extracted yet). Each names its bench, run with `signoff sim signoff/bazmdac.toml BENCH --corner CORNER`. Transient benches are noiseless, so the SINAD figures carry no circuit noise; the noise row is an estimate from .noise and the sampled kT C.
+
+RESULTS_TABLE
+
+## Getting started
+
+The project needs ngspice 45 with OSDI and d_cosim, Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool, installed on the machine. On a fresh machine:
+
+    python3 -m pip install -r requirements.txt && make typ
+    make test
+
+`make typ` builds the dither logic for d_cosim and runs the whole stage at typical with a 1.9 MHz, -1 dBFS sine over 200 conversions. `make test` runs the tests of the measurement code and then `signoff run` on every configuration in signoff/, and prints signoff/pending. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+
+| target | runs |
+|---|---|
+| make typ | stage_typ at tt_1v20_27c |
+| make corners CORNER=NAME | stage_typ at that corner |
+| make mc SEED=N | subadc over 20 mismatch samples and the OTA offset over 8, from seed N |
+| make test | the tests, then signoff run |
+| make layout, pex, cal, datasheet | not built yet; they stop with a message |
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| vinp, vinn | in | differential input, common mode VCM |
+| outp, outn | out | residue, common mode near VDD/2 |
+| vrefp, vrefn, vcm | in | references, 0.9 V, 0.3 V and 0.6 V |
+| ibias | in | 20 uA into the bias block, from vdd |
+| clk | in | 20 MHz clock; phi2 follows its high half |
+| p1, p2, p3 | in | dither bits from the logic (1 puts +Vref/15 at the output) |
+| s | in | DAC choice (1 selects CD+) |
+| dp, dm | out | comparator decisions, q = dp - dm |
+| ph2 | out | early copy of phi2; its falling edge is where the residue is taken |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+## Timing
+
+Each conversion n runs from one CLK rise to the next. The table fixes which bits belong to which code, for the benches here and for the calibration logic.
+
+| event | edge |
+|---|---|
+| LFSR launches p1, p2, p3 and s for conversion n | CLK fall before conversion n (start of phi1) |
+| decoder latches p and s | fall of phi1e, the sampling instant of conversion n (transparent while phi1e is high) |
+| comparators decide q | rise of phic, after phi1 has fallen; held through phi2 |
+| DAC and dither plates switch | phi2 of conversion n |
+| residue n is taken by the next stage and the backend | fall of ph2, two gate delays before the plate switches open |
+| the logic pairs code n with | the p and s it launched at the CLK fall before conversion n |
+
+The stage benches read p and s at the logic's outputs just before the CLK rise that samples conversion n, and the code from the next stage's held sample, so a bit applied one cycle late breaks the fitted SINAD.
+
+## Sign-off
+
+`signoff/bazmdac.toml` includes the locked limits (`signoff/bazmdac.limits.toml`, an unedited copy) and lists the leaf cells; the decks include the levels above them (`cells/subadc.spice`, `cells/stage.spice`). Besides the rows of the specification it holds the project's own rows: the clock edge order, the largest bootstrap voltage, the peak residue at 0 dBFS with full dither and the OTA offset over mismatch. The planted fault `late_handover` takes ph2 from phi2 instead of the early chain and must fail the clock order row. Every row not met and every part not built yet stands in signoff/pending with its reason.
+
+RUN_TIMES
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block; array.spice and decoder.spice are written by array.py and decoder.py beside them |
+| rtl/ | the dither LFSR and its d_cosim wrapper |
+| benches/ | ngspice decks and the scripts that turn their records into figures |
+| bazmdac/ | measurement code: waveform reading, sine fit and SINAD, settling, loop gain, noise, start-up |
+| tests/ | tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design notes and the design review table |
