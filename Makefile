@@ -8,7 +8,12 @@ RTL     := rtl/dither_lfsr.sv rtl/dither_cosim.sv
 .PHONY: typ corners mc test rtl cells layout pex cal datasheet
 
 # GENERATED NETLISTS
-cells: cells/array.spice cells/decoder.spice
+# The committed netlists must equal what their scripts write; signoff compares them with build/gen.
+cells: cells/array.spice cells/decoder.spice build/gen/array.spice build/gen/decoder.spice
+
+build/gen/%.spice: cells/%.py
+	mkdir -p build/gen
+	$(PYTHON) $< $@
 
 cells/array.spice: cells/array.py
 	$(PYTHON) cells/array.py $@

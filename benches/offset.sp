@@ -23,7 +23,7 @@ XPB3 p3 bits_source vlogic vlogic sg13_lv_pmos w=1u l=0.13u
 XNBS s 0 0 0 sg13_lv_nmos w=0.5u l=0.13u
 XPBS s 0 vlogic vlogic sg13_lv_pmos w=1u l=0.13u
 
-.option reltol=1e-3
+.option method=gear reltol=1e-3
 .save v(xstage.mp) v(xstage.mn)
 
 .control

@@ -26,7 +26,7 @@ XPB3 p3 bits_source vlogic vlogic sg13_lv_pmos w=1u l=0.13u
 XNBS s 0 0 0 sg13_lv_nmos w=0.5u l=0.13u
 XPBS s 0 vlogic vlogic sg13_lv_pmos w=1u l=0.13u
 
-.option reltol=1e-3
+.option method=gear reltol=1e-3
 .save v(outp) v(outn) v(nextp) v(nextn) v(vinp) v(vdd) v(xstage.ginp) v(xstage.cxbp) v(xstage.gcm) v(vcm)
 + v(xstage.xboostp.top) v(xstage.xboostp.bot) v(xstage.xboostp.ctl) v(xstage.xboostp.mid)
 

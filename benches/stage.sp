@@ -14,7 +14,7 @@ Rinn inn_source vinn 25
 
 .include cells/subadc.spice
 .include cells/stage.spice
-.option reltol=1e-3
+.option method=gear reltol=1e-3
 .save v(clk) v(dp) v(dm) v(p1) v(p2) v(p3) v(s) v(nextp) v(nextn) i(vdd) i(vrefp) i(vrefn) i(vcm)
 
 .control

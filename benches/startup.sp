@@ -4,6 +4,7 @@
 .include benches/idle_inputs.spi
 .include cells/subadc.spice
 .include cells/stage.spice
+.option method=gear reltol=1e-3
 .save v(clk) v(outp) v(outn) @n.xstage.xota.xmtail.nsg13_lv_pmos[ids] @n.xstage.xota.xmsrcp.nsg13_lv_pmos[ids]
 
 .control

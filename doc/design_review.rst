@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by readers who had only the specification and the plan. The table keeps every fault they could show, what we did about it, and the run that shows the fix holds. Cases 1 to 10 come from the first review, 11 to 13 from the second. "Not built yet" means the part that carries the check is on the pending list (signoff/pending).
+The plan went through two reviews that worked from the specification and the plan alone. The table keeps every fault they showed with a failing case, what we did about it, and the run that shows the fix holds. Cases 1 to 10 come from the first review, 11 to 13 from the second. "Not built yet" means the part that carries the check is on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -11,7 +11,7 @@ The plan was reviewed twice by readers who had only the specification and the pl
      - Failing case
      - Severity
      - Fix, or reason for none
-     - Covered by
+     - Test or run
    * - 1
      - With Vref = 0.5 V a 0 dBFS input with full dither leaves the backend range, and at -1 dBFS the OTA offset (times CT/Cf) clips a share of parts.
      - critical

@@ -27,7 +27,8 @@ Each entry is a design failure met while building the stage, with its cause and 
 ## Switch drives and whole stage
 
 - The first switch decoder gave every plate, dither included, its own break-before-make cell with double buffers: 232 transistors, half of the stage. The whole stage then took 27 s of CPU per conversion. The dither plates now return to VCM on phi1 itself, so the clock's non-overlap serves as break-before-make, and the DAC drives lost a buffer stage: 140 transistors.
-- With gear integration at reltol=1e-4 the stage needed 22 s per conversion, against 7.8 s with the default trapezoidal rule at reltol=1e-3 (tt_1v20_27c, 8 conversions).
+- With gear integration at reltol=1e-4 the stage needed 22 s per conversion, against 7.8 s with the trapezoidal rule at reltol=1e-3 (tt_1v20_27c, 8 conversions). Both gave the same residues to within one 13-bit step.
+- The 200-conversion record with the trapezoidal rule stopped at 7.975 us, on a CLK rise, with 'timestep too small' at vrefp. The whole-stage benches now use gear integration at reltol=1e-3.
 - Cf plate b is wired to the output, like Cx plate a to M, so no switch sits in the feedback path. It is reset with the output during phi1, and the charge it then holds is the same on both sides, so it leaves no differential term.
 
 ## Benches
@@ -36,3 +37,11 @@ Each entry is a design failure met while building the stage, with its cause and 
 - A trim on the CMFB node without a clamp found a second operating point with the node above vdd, where a phi1 switch of the common-mode feedback conducts into vbp and the bias collapses. The trim is now clamped 0.2 V inside the rails.
 - The 1 GH hold inductors with the trim active failed the transient's first timepoint, so the trim is switched on only after the transient.
 - ngspice's .save list of a deck also applies to .noise, which then produced no vectors. The noise bench saves everything before its noise analyses.
+
+## Input-referred noise (row input_noise, unmet)
+
+The noise bench gives 201.5 uVrms at tt_1v20_27c and 216.3 uVrms at ss_1v08_95c against 200 (schematic, sampled kT C from the summing-node capacitance plus .noise of the phi2 loop integrated from 1 kHz to 10 GHz). The phi2 part is 150 to 165 uV: about 50 uV of it is OTA flicker noise below 100 kHz, and the rest is thermal noise of the first stage, whose NMOS loads carry 0.8 times the pair's gm because 1.08 V leaves them no headroom. The sampled part is 120 to 140 uV, with 4.2 to 7.6 pF on each summing node (the array gives 3.5 to 4.3 pF of it and the OTA input 0.7 to 3.3 pF, most at ss_1v08_m40c).
+
+Attempts:
+
+1. Unit capacitor from 50 fF to 80 fF (cap_cmim 7.25 um square), next-stage copy scaled with it. Noise met at the three other corners (183.0 uVrms at ss_1v08_95c, 167.4 at ss_1v08_m40c, 159.3 at ff_1v32_m40c), but settling failed at ss_1v08_m40c (2.67%, residue 0.785 Vref instead of 0.85) and reached 0.23% at ss_1v08_95c. The long phase ended 13 mV below the short one, so the larger load lets the output drift during phi2; the output reset also left 17 mV of the previous residue. Reverted to 50 fF until the OTA has the headroom for it.
