@@ -29,6 +29,7 @@ set noaskquit
 tran 50p 160n
 
 * EDGE TIMES IN THE SECOND PERIOD
+* Vectors are filled element by element: compose reads '... 82.7 -84.5 ...' as a subtraction.
 * Every time starts at -1 because a failed meas leaves the vector as it was.
 let half = v(vdd)[0]/2
 let t1e_fall = -1
@@ -52,7 +53,17 @@ meas tran t1_rise when v(phi1)=half rise=1 td=50n > /dev/null
 meas tran t1e_rise when v(phi1e)=half rise=1 td=50n > /dev/null
 meas tran tc_fall when v(phic)=half fall=1 td=50n > /dev/null
 
-compose edges values $&t1e_fall $&t1_fall $&tc_rise $&t2e_rise $&t2_rise $&t2e_fall $&t2_fall $&t1_rise $&t1e_rise $&tc_fall
+let edges = unitvec(10)
+let edges[0] = t1e_fall
+let edges[1] = t1_fall
+let edges[2] = tc_rise
+let edges[3] = t2e_rise
+let edges[4] = t2_rise
+let edges[5] = t2e_fall
+let edges[6] = t2_fall
+let edges[7] = t1_rise
+let edges[8] = t1e_rise
+let edges[9] = tc_fall
 if vecmin(edges) < 0
   echo clockgen bench failed: an edge in the second period was not found
   quit 1
@@ -61,15 +72,27 @@ end
 * FIGURES
 let sample_lead_ps = (t1_fall - t1e_fall)*1e12
 let compare_delay_ps = (tc_rise - t1_fall)*1e12
-compose phase2_starts values $&t2_rise $&t2e_rise
-compose phase1_ends values $&t1_fall $&t1e_fall
+let phase2_starts = unitvec(2)
+let phase2_starts[0] = t2_rise
+let phase2_starts[1] = t2e_rise
+let phase1_ends = unitvec(2)
+let phase1_ends[0] = t1_fall
+let phase1_ends[1] = t1e_fall
 let nonoverlap12_ps = (vecmin(phase2_starts) - vecmax(phase1_ends))*1e12
 let handover_lead_ps = (t2_fall - t2e_fall)*1e12
-compose phase1_starts values $&t1_rise $&t1e_rise
+let phase1_starts = unitvec(2)
+let phase1_starts[0] = t1_rise
+let phase1_starts[1] = t1e_rise
 let nonoverlap21_ps = (vecmin(phase1_starts) - t2_fall)*1e12
 let compare_reset_ps = (tc_fall - t2_fall)*1e12
 let phase2_ns = (t2_fall - t2_rise)*1e9
-compose margins values $&sample_lead_ps $&compare_delay_ps $&nonoverlap12_ps $&handover_lead_ps $&nonoverlap21_ps $&compare_reset_ps
+let margins = unitvec(6)
+let margins[0] = sample_lead_ps
+let margins[1] = compare_delay_ps
+let margins[2] = nonoverlap12_ps
+let margins[3] = handover_lead_ps
+let margins[4] = nonoverlap21_ps
+let margins[5] = compare_reset_ps
 let order_margin_ps = vecmin(margins)
 echo sample_lead_ps = $&sample_lead_ps
 echo compare_delay_ps = $&compare_delay_ps

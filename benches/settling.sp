@@ -60,7 +60,15 @@ meas tran lift max lift_v from=100n
 meas tran boost max boost_v from=100n
 meas tran common_gate max common_gate_v from=100n
 meas tran common_drain max common_drain_v from=100n
-compose stresses values $&gate_source $&gate_drain $&gate_supply $&cascode $&lift $&boost $&common_gate $&common_drain
+let stresses = unitvec(8)
+let stresses[0] = gate_source
+let stresses[1] = gate_drain
+let stresses[2] = gate_supply
+let stresses[3] = cascode
+let stresses[4] = lift
+let stresses[5] = boost
+let stresses[6] = common_gate
+let stresses[7] = common_drain
 let stress = vecmax(stresses)
 echo "settling-values short $&short_pos $&short_neg $&reset_pos $&reset_neg"
 echo "bootstrap_stress_v = $&stress"

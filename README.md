@@ -25,7 +25,25 @@ with Vref = 0.6 V (VREFP 0.9 V, VREFN 0.3 V), q = dp - dm, and thresholds at plu
 
 Every figure below comes from schematic simulation in ngspice (transistors with estimated wire loads; nothing is drawn or extracted yet). Each names its bench, run with `signoff sim signoff/bazmdac.toml BENCH --corner CORNER`. Transient benches are noiseless, so the SINAD figures carry no circuit noise; the noise row is an estimate from .noise and the sampled kT C.
 
-RESULTS_TABLE
+| row | limit | tt_1v20_27c | ss_1v08_95c | ss_1v08_m40c | ff_1v32_m40c | bench | status |
+|---|---|---|---|---|---|---|---|
+| SINAD, 200 conversions (function_typ) | >= 61 dB | 79.5 | | | | stage_typ | met |
+| SINAD, 64 conversions (function) | >= 61 dB | 79.3 | 55.2 | 40.1 | 75.4 | stage | unmet at ss |
+| power at 20 MS/s | <= 5 mW | 2.53 | | | | stage_typ | met |
+| settling error, full-scale step with full dither | <= 0.1 % | 0.042 | 0.047 | 0.037 | 0.054 | settling | met |
+| phase margin, phi2 loop | >= 60 deg | 81.1 | 85.8 | 101.4 | 78.7 | loop | met |
+| common-mode phase margin | >= 45 deg | 49.9 | 48.2 | 51.8 | 50.4 | loop | met |
+| OTA DC gain | >= 60 dB | 72.8 | 66.6 | 74.0 | 77.5 | ota | met |
+| input-referred noise (estimate) | <= 200 uVrms | 201.5 | 216.3 | 200.5 | 194.1 | noise | unmet |
+| start-up time | <= 1000 ns | 99 | 249 | 349 | 99 | startup | met |
+| upper threshold error, 3 sigma of 20 samples | within 50 mV | 30.5 | | | | subadc | met |
+| lower threshold error, 3 sigma of 20 samples | within 50 mV | -18.4 | | | | subadc | met |
+| clock edge-order margin (project row) | >= 0 ps | 122.6 | 190.4 | 190.0 | 82.7 | clockgen | met |
+| largest bootstrap voltage (project row) | <= 1.65 V | 1.45 | 1.39 | 1.41 | 1.47 | settling | met |
+| peak residue at 0 dBFS, full dither (project row) | <= 1 Vref | 0.872 | 0.865 | 0.853 | 0.876 | settling | met |
+| OTA offset, 3 sigma of 8 samples (project row) | within 5 mV | -1.58 | | | | offset | met |
+
+All values are from one `signoff run signoff/bazmdac.toml` on a clean clone (schematic). The noise row adds the charge frozen on the summing nodes (kT times the capacitance on M, read by AC at 1 MHz) to .noise of the phi2 loop integrated from 1 kHz to 10 GHz. The rows of the calibration, the model and the logic have no bench yet; they, the unmet rows and the parts not built are listed in signoff/pending, and doc/notes.md keeps the analysis of each miss. Mismatch rows are drawn at the typical corner only.
 
 ## Getting started
 
@@ -40,7 +58,7 @@ The project needs ngspice 45 with OSDI and d_cosim, Icarus Verilog, Python 3 wit
 |---|---|
 | make typ | stage_typ at tt_1v20_27c |
 | make corners CORNER=NAME | stage_typ at that corner |
-| make mc SEED=N | subadc over 20 mismatch samples and the OTA offset over 8, from seed N |
+| make mc SEED=N | subadc over 20 mismatch samples and the OTA offset over 8, from seed N; the array's capacitor bench is not built yet |
 | make test | the tests, then signoff run |
 | make layout, pex, cal, datasheet | not built yet; they stop with a message |
 
@@ -78,7 +96,9 @@ The stage benches read p and s at the logic's outputs just before the CLK rise t
 
 `signoff/bazmdac.toml` includes the locked limits (`signoff/bazmdac.limits.toml`, an unedited copy) and lists the leaf cells; the decks include the levels above them (`cells/subadc.spice`, `cells/stage.spice`). Besides the rows of the specification it holds the project's own rows: the clock edge order, the largest bootstrap voltage, the peak residue at 0 dBFS with full dither and the OTA offset over mismatch. The planted fault `late_handover` takes ph2 from phi2 instead of the early chain and must fail the clock order row. Every row not met and every part not built yet stands in signoff/pending with its reason.
 
-RUN_TIMES
+## Run times
+
+One whole-stage conversion took 8.75 s of one core in the 200-conversion record (stage_typ at tt_1v20_27c, 30.5 minutes for 209 clock periods including eight of warm-up, with eight runs sharing the machine). That is above the 3 s planned for, but 1.9 MHz at 20 MS/s is coherent only over multiples of 200 conversions, so the record keeps its 200. A whole `bash .ci/run` on a clean clone took 34.5 minutes on this 8-core machine and 129 core-minutes of ngspice and Python, so a 2-core machine needs about 65 to 75 minutes.
 
 ## Layout of the repository
 

@@ -45,3 +45,20 @@ The noise bench gives 201.5 uVrms at tt_1v20_27c and 216.3 uVrms at ss_1v08_95c 
 Attempts:
 
 1. Unit capacitor from 50 fF to 80 fF (cap_cmim 7.25 um square), next-stage copy scaled with it. Noise met at the three other corners (183.0 uVrms at ss_1v08_95c, 167.4 at ss_1v08_m40c, 159.3 at ff_1v32_m40c), but settling failed at ss_1v08_m40c (2.67%, residue 0.785 Vref instead of 0.85) and reached 0.23% at ss_1v08_95c. The long phase ended 13 mV below the short one, so the larger load lets the output drift during phi2; the output reset also left 17 mV of the previous residue. Reverted to 50 fF until the OTA has the headroom for it.
+
+## Known hazards kept
+
+- The decoder has no latch of its own for q. The comparators' SR latches hold the previous decision until phic fires, which is 185 ps before phi2 rises at tt_1v20_27c, and a decision takes 0.23 to 0.46 ns. A DAC plate can therefore start towards the previous decision's reference for a few hundred picoseconds. Charge conservation makes the final residue independent of that path, and the settling bench alternates the decision every conversion, so it exercises the case (0.033 to 0.042% against 0.1% at the four corners).
+- In a one-off run of the bootstrap with its input switch at ss_1v08_m40c (schematic, not kept as a bench), the on-resistance was 51 to 72 ohm over 0.35 to 0.85 V. That is within the 100 ohm budget but flat only within 17% rather than 10%, because the switch's body stays at vss and its threshold rises with the source voltage. The stage's SINAD includes its effect.
+
+## Whole-stage SINAD at the slow corners (row function, unmet)
+
+The stage bench (64 conversions, schematic, noiseless) gives 79.3 dB at tt_1v20_27c and 75.4 dB at ff_1v32_m40c but 55.2 dB at ss_1v08_95c and 40.1 dB at ss_1v08_m40c. At ss_1v08_m40c the fit residual is 6 mV rms at the output and follows the residue: about +10 mV near +0.1 V, -10 mV near -0.1 V and of the other sign near plus and minus 0.4 V, so the error is a static nonlinearity of the residue path, not memory (adding the previous residue to the fit removes nothing). The same corner also shows the comparators deciding q = 0 up to about 0.25 V of input, where the thresholds are 0.15 V; the redundancy absorbs that, but it points at the comparators reading a plate that is already moving. The cause is not found yet.
+
+Attempts:
+
+1. phi2 (and with it the Cx plate-b switch to VCM) delayed by 0.7 ns behind the comparator clock, four long-gate inverters in the clock generator. SINAD at ss_1v08_m40c stayed at 40.5 dB, settling there rose to 0.31%, and the stage run at ss_1v08_95c stopped with 'timestep too small'. Reverted.
+
+## Planted fault
+
+- The first run of the planted fault late_handover did not fail the clock order row although the hand-over lead went to -84 to -203 ps. The clock bench built its list of margins with ngspice's compose, which reads '82.7 -84.5' as a subtraction and so hid every negative margin. The bench now fills its vectors element by element, and the fault fails the row (-128 ps at tt_1v20_27c).
