@@ -98,7 +98,7 @@ The stage benches read p and s at the logic's outputs just before the CLK rise t
 
 ## Run times
 
-One whole-stage conversion took 8.75 s of one core in the 200-conversion record (stage_typ at tt_1v20_27c, 30.5 minutes for 209 clock periods including eight of warm-up, with eight runs sharing the machine). That is above the 3 s planned for, but 1.9 MHz at 20 MS/s is coherent only over multiples of 200 conversions, so the record keeps its 200. A whole `bash .ci/run` on a clean clone took 34.5 minutes on this 8-core machine and 129 core-minutes of ngspice and Python, so a 2-core machine needs about 65 to 75 minutes.
+One whole-stage conversion took 8.75 s of one core in the 200-conversion record (stage_typ at tt_1v20_27c, 30.5 minutes for 209 clock periods including eight of warm-up, with eight runs sharing the machine). That is above the 3 s planned for, but 1.9 MHz at 20 MS/s is coherent only over multiples of 200 conversions, so the record keeps its 200. A whole `bash .ci/run` on a clean clone took 35.4 minutes on this 8-core machine and 136 core-minutes of ngspice and Python, so a 2-core machine needs about 70 to 80 minutes.
 
 ## Layout of the repository
 
