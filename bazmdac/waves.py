@@ -72,3 +72,17 @@ def spectrum(frequency, values, kind=float):
     if not np.all(np.isfinite(values)):
         raise WaveError("values not finite")
     return frequency, values
+
+
+def tagged(log, tag, count):
+    """Numbers printed by a deck on a line that starts with tag; the first such line, exactly count of them."""
+    for line in log.splitlines():
+        if line.startswith(tag + " ") or line == tag:
+            values = line[len(tag):].split()
+            if len(values) != count:
+                raise WaveError(f"'{tag}': {len(values)} values, {count} expected")
+            try:
+                return [float(value) for value in values]
+            except ValueError as error:
+                raise WaveError(f"'{tag}': {error}") from error
+    raise WaveError(f"no '{tag}' line in the log")

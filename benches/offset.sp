@@ -14,14 +14,7 @@ Rinn inn_source vinn 25
 * DITHER AND DAC CHOICE
 * Dither alternates, so the residue term of out / A cancels in the mean of two conversions.
 Vbits bits_source 0 pulse(0 {vdd} 51n 100p 100p 49.9n 100n)
-XNB1 p1 bits_source 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XPB1 p1 bits_source vlogic vlogic sg13_lv_pmos w=1u l=0.13u
-XNB2 p2 bits_source 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XPB2 p2 bits_source vlogic vlogic sg13_lv_pmos w=1u l=0.13u
-XNB3 p3 bits_source 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XPB3 p3 bits_source vlogic vlogic sg13_lv_pmos w=1u l=0.13u
-XNBS s 0 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XPBS s 0 vlogic vlogic sg13_lv_pmos w=1u l=0.13u
+.include benches/bit_drivers.spi
 
 .option method=gear reltol=1e-3
 .save v(xstage.mp) v(xstage.mn)

@@ -15,16 +15,9 @@ Vinn inn_source 0 pulse({0.6 - swing} {0.6 + swing} {edge} 100p 100p {period - 1
 Rinn inn_source vinn 25
 
 * DITHER AND DAC CHOICE
-* Every dither bit follows the input sign, the largest residue; s stays at 1.
+* Every dither bit follows the input sign, the largest residue.
 Vbits bits_source 0 pulse(0 {vdd} {edge} 100p 100p {period - 100p} {2 * period})
-XNB1 p1 bits_source 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XPB1 p1 bits_source vlogic vlogic sg13_lv_pmos w=1u l=0.13u
-XNB2 p2 bits_source 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XPB2 p2 bits_source vlogic vlogic sg13_lv_pmos w=1u l=0.13u
-XNB3 p3 bits_source 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XPB3 p3 bits_source vlogic vlogic sg13_lv_pmos w=1u l=0.13u
-XNBS s 0 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XPBS s 0 vlogic vlogic sg13_lv_pmos w=1u l=0.13u
+.include benches/bit_drivers.spi
 
 .option method=gear reltol=1e-3
 .save v(outp) v(outn) v(nextp) v(nextn) v(vinp) v(vdd) v(xstage.ginp) v(xstage.cxbp) v(xstage.gcm) v(vcm)

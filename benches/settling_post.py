@@ -5,25 +5,15 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from bazmdac import settle  # noqa: E402
+from bazmdac import settle, waves  # noqa: E402
 
 VREF = 0.6
 
 
-def values(log, tag, count):
-    for line in log.splitlines():
-        fields = line.split()
-        if fields[:2] == ["settling-values", tag]:
-            if len(fields) != 2 + count:
-                raise ValueError(f"settling-values {tag}: {len(fields) - 2} values, {count} expected")
-            return [float(field) for field in fields[2:]]
-    raise ValueError(f"no settling-values {tag} line in the log")
-
-
 def main():
     log = (pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log").read_text()
-    short_pos, short_neg, reset_pos, reset_neg = values(log, "short", 4)
-    long_pos, long_neg = values(log, "long", 2)
+    short_pos, short_neg, reset_pos, reset_neg = waves.tagged(log, "settling-values short", 4)
+    long_pos, long_neg = waves.tagged(log, "settling-values long", 2)
     error = settle.error_pct([short_pos, short_neg], [long_pos, long_neg], [reset_pos, reset_neg])
     print(f"error_pct = {error:.4f}")
     print(f"peak_residue_vref = {max(abs(long_pos), abs(long_neg)) / VREF:.4f}")

@@ -12,20 +12,10 @@ INPUT_UNITS = 30
 ALLOWED = 0.02
 
 
-def log_values(log, tag, count):
-    for line in log.splitlines():
-        if line.startswith(tag + " "):
-            fields = line[len(tag):].split()
-            if len(fields) != count:
-                raise ValueError(f"'{tag}': {len(fields)} values, {count} expected")
-            return [float(field) for field in fields]
-    raise ValueError(f"no '{tag}' line in the log")
-
-
 def check_operating_point(log):
     """Input common mode and tail current of the held network against the transient's, within 2%."""
-    mp, mn, tail = log_values(log, "operating-point transient", 3)
-    held_mp, held_mn, held_tail = log_values(log, "operating-point held", 3)
+    mp, mn, tail = waves.tagged(log, "operating-point transient", 3)
+    held_mp, held_mn, held_tail = waves.tagged(log, "operating-point held", 3)
     common, held_common = (mp + mn) / 2, (held_mp + held_mn) / 2
     print(f"input_cm_v = {held_common:.4f}")
     print(f"tail_ua = {held_tail * 1e6:.1f}")
@@ -43,7 +33,7 @@ def main():
     check_operating_point(log)
 
     if args.bench == "ota":
-        (gain,) = log_values(log, "gain-db", 1)
+        (gain,) = waves.tagged(log, "gain-db", 1)
         print(f"dc_gain_db = {gain:.2f}")
 
     elif args.bench == "loop":
@@ -55,8 +45,8 @@ def main():
 
     else:
         temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-        (unit,) = log_values(log, "input-capacitor-unit", 1)
-        (summing,) = log_values(log, "summing-node-capacitance", 1)
+        (unit,) = waves.tagged(log, "input-capacitor-unit", 1)
+        (summing,) = waves.tagged(log, "summing-node-capacitance", 1)
         if not 1e-12 < summing < 20e-12:
             raise SystemExit(f"summing-node capacitance {summing:.3g} F is not plausible")
         phase2 = waves.read(folder / "noise_phi2.txt", ["frequency", "onoise_spectrum"])

@@ -1,32 +1,3 @@
 * bazmdac whole stage, 200 conversions of a -1 dBFS sine at 1.9 MHz, coherent
 .param conversions=200 warmup=8
-.param fin=1.9e6 amplitude=0.44563
-.param thigh=25n tlow=25n tramp=1n powered=1 treset=100n
-.csparam tstop={25n + (warmup + conversions + 1) * 50n} first={25n + warmup * 50n} last={25n + (warmup + conversions) * 50n} supply={vdd}
-.include benches/stage_parts.spi
-.include benches/dither_logic.spi
-
-* INPUT SINE
-Vinp inp_source 0 sin(0.6 {amplitude / 2} {fin})
-Rinp inp_source vinp 25
-Vinn inn_source 0 sin(0.6 {-amplitude / 2} {fin})
-Rinn inn_source vinn 25
-
-.include cells/subadc.spice
-.include cells/stage.spice
-.option method=gear reltol=1e-3
-.save v(clk) v(dp) v(dm) v(p1) v(p2) v(p3) v(s) v(nextp) v(nextn) i(vdd) i(vrefp) i(vrefn) i(vcm)
-
-.control
-tran 2n $&tstop
-meas tran idd avg i(vdd) from=$&first to=$&last
-meas tran irefp avg i(vrefp) from=$&first to=$&last
-meas tran irefn avg i(vrefn) from=$&first to=$&last
-meas tran icm avg i(vcm) from=$&first to=$&last
-let power = -1000 * (supply * idd + 0.9 * irefp + 0.3 * irefn + 0.6 * icm)
-echo "power_mw = $&power"
-set wr_singlescale
-set wr_vecnames
-wrdata stage.txt v(clk) v(dp) v(dm) v(p1) v(p2) v(p3) v(s) v(nextp) v(nextn)
-.endc
-.end
+.include benches/stage_record.spi

@@ -37,3 +37,14 @@ def test_edges_keep_direction():
 def test_sample_outside_record_fails():
     with pytest.raises(waves.WaveError):
         waves.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [1.5])
+
+
+def test_tagged_line_values():
+    log = "noise\noperating-point held 0.3962 0.39624 0.0011814\nmore"
+    assert waves.tagged(log, "operating-point held", 3) == pytest.approx([0.3962, 0.39624, 0.0011814])
+
+
+@pytest.mark.parametrize("log", ["operating-point held 0.39 0.40", "operating-point held 0.39 x 0.40", "nothing here"])
+def test_tagged_line_short_garbled_or_missing_fails(log):
+    with pytest.raises(waves.WaveError):
+        waves.tagged(log, "operating-point held", 3)
