@@ -5,21 +5,7 @@ PYTHON  ?= python3
 
 RTL     := rtl/dither_lfsr.sv rtl/dither_cosim.sv
 
-.PHONY: typ corners mc test rtl cells layout pex cal datasheet
-
-# GENERATED NETLISTS
-# The committed netlists must equal what their scripts write; signoff compares them with build/gen.
-cells: cells/array.spice cells/decoder.spice build/gen/array.spice build/gen/decoder.spice
-
-build/gen/%.spice: cells/%.py
-	mkdir -p build/gen
-	$(PYTHON) $< $@
-
-cells/array.spice: cells/array.py
-	$(PYTHON) cells/array.py $@
-
-cells/decoder.spice: cells/decoder.py
-	$(PYTHON) cells/decoder.py $@
+.PHONY: typ corners mc test rtl layout pex cal datasheet
 
 # LOGIC FOR D_COSIM
 rtl: build/rtl/dither
@@ -29,18 +15,18 @@ build/rtl/dither: $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 # SIMULATION
-typ: rtl cells
+typ: rtl
 	signoff sim $(CONFIG) stage_typ --corner tt_1v20_27c
 
-corners: rtl cells
+corners: rtl
 	signoff sim $(CONFIG) stage_typ --corner $(CORNER)
 
-mc: rtl cells
+mc: rtl
 	signoff sim $(CONFIG) subadc --corner tt_1v20_27c --samples 20 --seed $(SEED)
 	signoff sim $(CONFIG) offset --corner tt_1v20_27c --samples 8 --seed $(SEED)
 	@echo "mc: the array's capacitor bench is not built yet (signoff/pending)"
 
-test: rtl cells
+test: rtl
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending"

@@ -19,7 +19,7 @@ Per side, Cx = 30 Cu, Cf = 15 Cu, CD+ = CD- = 15 Cu and three Cp = 1 Cu, with Cu
 
     out = 2 vin - q (1 + delta s) Vref + (Vref / 15) (p1 + p2 + p3)
 
-with Vref = 0.6 V (VREFP 0.9 V, VREFN 0.3 V), q = dp - dm, and thresholds at plus and minus Vref/4.
+with Vref = 0.6 V (VREFP 0.9 V, VREFN 0.3 V), q = dp - dm, and thresholds at plus and minus Vref/4. In the transfer p and s take the values +1 and -1: a logic 1 on a dither bit puts +Vref/15 at the output and a logic 0 puts -Vref/15, and a logic 1 on s (s = +1) selects CD+ while a 0 (s = -1) selects CD-.
 
 ## Results
 
@@ -71,7 +71,7 @@ The project needs ngspice 45 with OSDI and d_cosim, Icarus Verilog, Python 3 wit
 | vrefp, vrefn, vcm | in | references, 0.9 V, 0.3 V and 0.6 V |
 | ibias | in | 20 uA into the bias block, from vdd |
 | clk | in | 20 MHz clock; phi2 follows its high half |
-| p1, p2, p3 | in | dither bits from the logic (1 puts +Vref/15 at the output) |
+| p1, p2, p3 | in | dither bits from the logic (1 puts +Vref/15 at the output, 0 puts -Vref/15) |
 | s | in | DAC choice (1 selects CD+) |
 | dp, dm | out | comparator decisions, q = dp - dm |
 | ph2 | out | early copy of phi2; its falling edge is where the residue is taken |
@@ -104,7 +104,7 @@ One whole-stage conversion took 8.75 s of one core in the 200-conversion record 
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block; array.spice and decoder.spice are written by array.py and decoder.py beside them |
+| cells/ | one hand-written SPICE subcircuit a block; the decoder's small gates are subcircuits of their own in its file |
 | rtl/ | the dither LFSR and its d_cosim wrapper |
 | benches/ | ngspice decks and the scripts that turn their records into figures |
 | bazmdac/ | measurement code: waveform reading, sine fit and SINAD, settling, loop gain, noise, start-up |
