@@ -23,8 +23,8 @@ corners: rtl
 
 mc: rtl
 	signoff sim $(CONFIG) subadc --corner tt_1v20_27c --samples 20 --seed $(SEED)
+	signoff sim $(CONFIG) capacitors --corner tt_1v20_27c --samples 20 --seed $(SEED)
 	signoff sim $(CONFIG) offset --corner tt_1v20_27c --samples 8 --seed $(SEED)
-	@echo "mc: the array's capacitor bench is not built yet (signoff/pending)"
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

@@ -58,7 +58,7 @@ The project needs ngspice 45 with OSDI and d_cosim, Icarus Verilog, Python 3 wit
 |---|---|
 | make typ | stage_typ at tt_1v20_27c |
 | make corners CORNER=NAME | stage_typ at that corner |
-| make mc SEED=N | subadc over 20 mismatch samples and the OTA offset over 8, from seed N; the array's capacitor bench is not built yet |
+| make mc SEED=N | subadc and the array's capacitor ratios over 20 mismatch samples and the OTA offset over 8, from seed N |
 | make test | the tests, then signoff run |
 | make layout, pex, cal, datasheet | not built yet; they stop with a message |
 
