@@ -1,4 +1,4 @@
-.subckt ota inp inn outp outn sensep sensen cmfb vcmo vcmi vbp vbn vcasn vcasp phi1 phi1b phi2 phi2b vddtail vdd vss
+.subckt ota inp inn outp outn sensep sensen cmfb vcmo vcmi vbp vbn vcasn vcasp phi1 phi1b phi1e phi2 phi2b vddtail vdd vss
 
 * INPUT PAIR AND TAIL
 XMtail tail vbp vddtail vdd sg13_lv_pmos w=600u l=0.5u ng=60  ; 1.2 mA at the 2 uA/um of XMpdio
@@ -23,18 +23,22 @@ XMlcn sn vld vss vss sg13_lv_nmos w=30u l=0.5u ng=15
 * COMMON-MODE CONTROL
 * A rising cmfb would raise the load current through a direct gate, which
 * is the wrong sign around two stages. XMsense and XMmirror invert it.
-XMsense vld cmfb sensetop vdd sg13_lv_pmos w=30u l=0.5u ng=3  ; 60 uA when cmfb equals vbp
-* XMsense is cut off during phi1. With the output stage closed as a diode
-* the loop has no inversion left and would latch the outputs low.
-XMsenseon sensetop phi1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2  ; 15 mV drop at 60 uA
+XMsense vld cmfb vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3  ; 60 uA when cmfb equals vbp
 XMmirror vld vld vss vss sg13_lv_nmos w=12u l=0.5u ng=6  ; 5 uA/um, vld pole well above the loop
 Cvld vld vss 10f  ; wire estimate
 
 * OUTPUT STAGE
 XMdrvp outp firstp vss vss sg13_lv_nmos w=72u l=0.3u ng=8  ; 340 uA, output pole leaves 76 degrees at ss hot
 XMdrvn outn firstn vss vss sg13_lv_nmos w=72u l=0.3u ng=8
-XMsrcp outp vbp vdd vdd sg13_lv_pmos w=170u l=0.5u ng=17  ; 340 uA, what the power budget leaves
-XMsrcn outn vbp vdd vdd sg13_lv_pmos w=170u l=0.5u ng=17
+XMsrcp outp vbo vdd vdd sg13_lv_pmos w=170u l=0.5u ng=17  ; 340 uA, what the power budget leaves
+XMsrcn outn vbo vdd vdd sg13_lv_pmos w=170u l=0.5u ng=17
+
+* OUTPUT SOURCE BIAS
+* The output sources have a gate line of their own. On vbp, the output
+* common mode reached the tail through their gate-drain capacitance and
+* left a slow pole-zero pair in the common-mode loop.
+XMbon vbo vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=4  ; 40 uA at the 5 uA/um of the loads
+XMbop vbo vbo vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2  ; 2 uA/um, as the output sources
 Cfirstp firstp vss 15f  ; wire estimate
 Cfirstn firstn vss 15f  ; wire estimate
 
@@ -44,13 +48,21 @@ XRzn firstn zn vss rppd w=2u l=2.6u b=0
 XCcp zp outp cap_cmim w=35u l=35u  ; 1.85 pF, traded between noise and bandwidth
 XCcn zn outn cap_cmim w=35u l=35u
 
+* INPUT RESET
+* The summing nodes are shorted to each other until the sampling edge. On
+* their clamps alone, the 4.8 pF on each took 3 to 4 ns at ss cold and kept
+* 0.1 to 0.3% of the phase-1 step, the previous residue's included.
+XMrsi inp phi1e inn vss sg13_lv_nmos w=10u l=0.13u ng=2  ; 0.9 ns differential reset near VCMI, light load on phi1e
+
 * OUTPUT RESET
-* During phi1 each output stage is closed as a diode, so both outputs sit at
-* the driver Vgs with no charge left on the Miller capacitors. Switches
-* between mid-rail nodes are almost off at 1.08 V and -40 C; these sit
-* near 0.4 V and keep 0.6 V of gate drive.
-XMrstp firstp phi1 outp vss sg13_lv_nmos w=30u l=0.13u ng=6  ; weak at ss cold, so wide
-XMrstn firstn phi1 outn vss sg13_lv_nmos w=30u l=0.13u ng=6
+* During phi1 the first-stage outputs and the outputs are shorted pairwise,
+* and the common-mode loop keeps running through the sense capacitors, so
+* phase 2 starts at VCMO with no differential left. The shorts carry no
+* common-mode current and cannot fight the loop. At 1.08 V and -40 C a
+* 0.3 um NMOS still conducts at VCMO where a 0.13 um one is nearly off,
+* because the longer gate has the lower threshold in this kit.
+XMrsf firstp phi1 firstn vss sg13_lv_nmos w=20u l=0.3u ng=4  ; 180 ohm at 0.43 V, first-stage gain under 1 in phi1
+XMrso outp phi1 outn vss sg13_lv_nmos w=48u l=0.3u ng=8  ; 200 ohm at VCMO ss cold, 0.3 ns reset, low Miller gain on M
 
 * SWITCHED-CAPACITOR COMMON-MODE FEEDBACK
 * The sense capacitors have ports of their own, tied to the outputs in the stage, so a bench can
@@ -61,22 +73,25 @@ XCsp csap csbp cap_cmim w=8u l=8u  ; equal to Cm, refresh settles in a few perio
 XCsn csan csbn cap_cmim w=8u l=8u
 Ccmfb cmfb vss 5f  ; wire estimate
 
-XM1an csap phi1 vcmo vss sg13_lv_nmos w=1u l=0.13u ng=1  ; 100 fF only, minimum switches
-XM1ap csap phi1b vcmo vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XM1bn csbp phi1 vbp vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM1bp csbp phi1b vbp vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XM2an csap phi2 sensep vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM2ap csap phi2b sensep vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XM2bn csbp phi2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM2bp csbp phi2b cmfb vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* The phi2 switches sit in series with Cs inside the common-mode loop. Minimum
+* devices at mid-rail gave about 45 kohm at ss cold, a pole near the loop's
+* crossing; 0.3 um gates have the lower threshold here.
+XM1an csap phi1 vcmo vss sg13_lv_nmos w=4u l=0.3u ng=1  ; 2.4 kohm at 0.54 V ss cold, 0.25 ns into Cs
+XM1ap csap phi1b vcmo vdd sg13_lv_pmos w=4u l=0.3u ng=1
+XM1bn csbp phi1 vbp vss sg13_lv_nmos w=4u l=0.3u ng=1
+XM1bp csbp phi1b vbp vdd sg13_lv_pmos w=4u l=0.3u ng=1
+XM2an csap phi2 sensep vss sg13_lv_nmos w=4u l=0.3u ng=1
+XM2ap csap phi2b sensep vdd sg13_lv_pmos w=4u l=0.3u ng=1
+XM2bn csbp phi2 cmfb vss sg13_lv_nmos w=4u l=0.3u ng=1
+XM2bp csbp phi2b cmfb vdd sg13_lv_pmos w=4u l=0.3u ng=1
 
-XM1cn csan phi1 vcmo vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM1cp csan phi1b vcmo vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XM1dn csbn phi1 vbp vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM1dp csbn phi1b vbp vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XM2cn csan phi2 sensen vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM2cp csan phi2b sensen vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XM2dn csbn phi2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM2dp csbn phi2b cmfb vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM1cn csan phi1 vcmo vss sg13_lv_nmos w=4u l=0.3u ng=1
+XM1cp csan phi1b vcmo vdd sg13_lv_pmos w=4u l=0.3u ng=1
+XM1dn csbn phi1 vbp vss sg13_lv_nmos w=4u l=0.3u ng=1
+XM1dp csbn phi1b vbp vdd sg13_lv_pmos w=4u l=0.3u ng=1
+XM2cn csan phi2 sensen vss sg13_lv_nmos w=4u l=0.3u ng=1
+XM2cp csan phi2b sensen vdd sg13_lv_pmos w=4u l=0.3u ng=1
+XM2dn csbn phi2 cmfb vss sg13_lv_nmos w=4u l=0.3u ng=1
+XM2dp csbn phi2b cmfb vdd sg13_lv_pmos w=4u l=0.3u ng=1
 
 .ends ota

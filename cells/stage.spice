@@ -6,7 +6,7 @@ Xclock clk phi1 phi1b phi1e phi1eb phi2 phi2b ph2 phic vdd vss clockgen
 * BIAS AND AMPLIFIER
 * M+ goes to the inverting input, so Cf from M+ to outp closes a negative loop.
 Xbias ibias vcmo vcmi vbp vbn vcasn vcasp vdd vss bias
-Xota mn mp outp outn outp outn cmfb vcmo vcmi vbp vbn vcasn vcasp phi1 phi1b phi2 phi2b vdd vdd vss ota
+Xota mn mp outp outn outp outn cmfb vcmo vcmi vbp vbn vcasn vcasp phi1 phi1b phi1e phi2 phi2b vdd vdd vss ota
 
 * SUB-ADC
 * The comparators read the Cx bottom plates, which float once phi1 has fallen.
