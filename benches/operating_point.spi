@@ -6,7 +6,7 @@
 .param thigh=25n tlow=25n tramp=1n powered=1
 
 .option method=gear
-.save v(outp) v(outn) v(xstage.mp) v(xstage.mn) v(xstage.cmfb) v(xstage.gcm)
+.save v(outp) v(outn) v(xstage.mp) v(xstage.mn) v(xstage.cmfb) v(xstage.gcm) v(gnextp) v(gnextn)
 .save @n.xstage.xota.xmtail.nsg13_lv_pmos[ids] v(mp_ac) v(mn_ac) i(vtail_ac) v(otap_ac) v(otan_ac) v(cmfb_ac)
 .save v(outp_ac) v(outn_ac) i(vinjp) i(vinjn)
 
@@ -18,6 +18,8 @@ meas tran outp find v(outp) at=399n
 meas tran outn find v(outn) at=399n
 meas tran cmfb find v(xstage.cmfb) at=399n
 meas tran gcm find v(xstage.gcm) at=399n
+meas tran gnextp find v(gnextp) at=399n
+meas tran gnextn find v(gnextn) at=399n
 meas tran tail find @n.xstage.xota.xmtail.nsg13_lv_pmos[ids] at=399n
 echo "operating-point transient $&mp $&mn $&tail"
 let mcm = (mp + mn) / 2
@@ -28,11 +30,15 @@ alter vtarget_od dc = $&od
 alter vtarget_ocm dc = $&ocm
 alter vtarget_cmfb dc = $&cmfb
 alter vhold_gcm dc = $&gcm
+alter vhold_gnextp dc = $&gnextp
+alter vhold_gnextn dc = $&gnextn
 alter vservo dc = 10
 alter lmp_ac = 1e15
 alter lmn_ac = 1e15
 alter lcmfb_ac = 1e15
 alter lgcm_ac = 1e15
+alter lgnextp_ac = 1e15
+alter lgnextn_ac = 1e15
 op
 let held_tail = i(vtail_ac)
 let held_mp = v(mp_ac)

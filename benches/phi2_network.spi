@@ -2,8 +2,8 @@
 * The stage's own cells, wired as in the stage, with CLK held high so the clock generator holds
 * phi2. The loop is opened at each OTA output by a zero-volt injection source and an injection
 * current source, both silent unless a bench gives them an AC value. M, the CMFB node and the
-* bootstrapped gate of the VCM switches have no DC path in phi2; they hang on 1 GH inductors
-* from sources that a bench sets to the values of a transient.
+* bootstrapped gates of the VCM switches and of the next stage's input switches have no DC path in
+* phi2; they hang on 1 GH inductors from sources that a bench sets to the values of a transient.
 Vclock_ac clk_ac 0 {vdd}
 .nodeset v(xclock_ac.p1_on)=0
 Xclock_ac clk_ac phi1_ac phi1b_ac phi1e_ac phi1eb_ac phi2_ac phi2b_ac ph2_ac phic_ac vdd 0 clockgen
@@ -11,7 +11,7 @@ Ibias_ac vdd ibias_ac 20u
 Xbias_ac ibias_ac vcmo_ac vcmi_ac vbp_ac vbn_ac vcasn_ac vcasp_ac vdd 0 bias
 Vtail_ac vdd vddtail_ac 0
 Xota_ac mn_ac mp_ac otap_ac otan_ac outp_ac outn_ac cmfb_ac vcmo_ac vcmi_ac vbp_ac vbn_ac vcasn_ac vcasp_ac
-+ phi1_ac phi1b_ac phi2_ac phi2b_ac vddtail_ac vdd 0 ota
++ phi1_ac phi1b_ac phi1e_ac phi2_ac phi2b_ac vddtail_ac vdd 0 ota
 
 * LOOP INJECTION
 Vinjp outp_ac otap_ac dc 0 ac 0
@@ -39,14 +39,7 @@ Xarray_ac mp_ac mn_ac outp_ac outn_ac vcm vcm vcm vcmi_ac vrefp vrefn phi1e_ac g
 Xsubadc_ac cxbp_ac cxbn_ac vrefp vrefn phic_ac dp_ac dm_ac vdd 0 subadc
 
 * NEXT STAGE INPUT
-XNSP_ac outp_ac ph2_ac nextp_ac 0 sg13_lv_nmos w=8u l=0.13u
-XPSP_ac outp_ac ph2b_ac nextp_ac vlogic sg13_lv_pmos w=16u l=0.13u
-XCNP_ac nextp_ac 0 cap_cmim w=22.3u l=22.3u
-XNSN_ac outn_ac ph2_ac nextn_ac 0 sg13_lv_nmos w=8u l=0.13u
-XPSN_ac outn_ac ph2b_ac nextn_ac vlogic sg13_lv_pmos w=16u l=0.13u
-XCNN_ac nextn_ac 0 cap_cmim w=22.3u l=22.3u
-XNPH_ac ph2b_ac ph2_ac 0 0 sg13_lv_nmos w=2u l=0.13u
-XPPH_ac ph2b_ac ph2_ac vlogic vlogic sg13_lv_pmos w=4u l=0.13u
+Xnext_ac outp_ac outn_ac ph2_ac nextp_ac nextn_ac sump_ac sumn_ac gnextp_ac gnextn_ac cmi_next vlogic 0 next_stage
 
 * HOLDS
 * The inductors are open for AC, so what holds the DC values stays out of every small-signal result.
@@ -72,3 +65,7 @@ Rmn_ac release_mn hold_mn 1
 Lcmfb_ac cmfb_ac hold_cmfb 1G
 Lgcm_ac gcm_ac hold_gcm 1G
 Vhold_gcm hold_gcm 0 1.8
+Lgnextp_ac gnextp_ac hold_gnextp 1G
+Vhold_gnextp hold_gnextp 0 1.8
+Lgnextn_ac gnextn_ac hold_gnextn 1G
+Vhold_gnextn hold_gnextn 0 1.8
