@@ -39,6 +39,41 @@ def read(path, names=None):
     return waves
 
 
+def read_raw(path):
+    """An ngspice ASCII rawfile of one real plot: the variable names in order and a points-by-variables array.
+
+    Names may repeat; each keeps its own column.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise WaveError(f"{path}: {error}") from error
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        body = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise WaveError(f"{path}: not an ASCII rawfile") from error
+    if any(line.startswith("Flags:") and "complex" in line for line in lines[:start]):
+        raise WaveError(f"{path}: complex plot")
+    names = [line.split()[1] for line in lines[start:start + count]]
+    fields = " ".join(lines[body:]).split()
+    if count < 1 or points < 2 or len(names) != count or len(fields) != points * (count + 1):
+        raise WaveError(f"{path}: {len(fields)} values for {points} points of {count} variables")
+    try:
+        data = np.array(fields, dtype=float).reshape(points, count + 1)
+    except ValueError as error:
+        raise WaveError(f"{path}: {error}") from error
+    if np.any(data[:, 0] != np.arange(points)):
+        raise WaveError(f"{path}: points out of order")
+    data = data[:, 1:]
+    if not np.all(np.isfinite(data)):
+        raise WaveError(f"{path}: value not finite")
+    return names, data
+
+
 def sample(time, values, instants):
     """Linear interpolation of a waveform at the given instants, which must lie inside the record."""
     instants = np.asarray(instants, dtype=float)
@@ -59,6 +94,18 @@ def edges(time, values, threshold, rising=True):
     t0, t1 = time[index], time[index + 1]
     v0, v1 = values[index], values[index + 1]
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def one_in_each(instants, bounds):
+    """The single instant inside each window between consecutive bounds; any other count fails."""
+    instants = np.asarray(instants, dtype=float)
+    chosen = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = instants[(instants > start) & (instants < stop)]
+        if inside.size != 1:
+            raise WaveError(f"{inside.size} instants between {start * 1e9:.2f} and {stop * 1e9:.2f} ns, one expected")
+        chosen.append(inside[0])
+    return np.array(chosen)
 
 
 def spectrum(frequency, values, kind=float):

@@ -1,33 +1,45 @@
-* bazmdac settling, full-scale steps of both polarities with full dither, 25 ns and 200 ns amplification
+* bazmdac settling, full-scale and small-residue steps of both polarities with dither, 25 ns and 200 ns amplification
 .param thigh=25n tlow=25n tramp=1n powered=1
-.param swing=0.25
-.csparam first_short={25n + 10 * 50n} first_long={25n + 4 * 225n}
+.param swing=0.25 small=0.005
+.csparam first_short={25n + 8 * 50n} first_long={25n + 4 * 225n}
 .include benches/stage_parts.spi
 .include cells/subadc.spice
 .include cells/stage.spice
 
 * INPUT STEPS
-* Conversions alternate between plus and minus full scale, changing 1 ns after CLK falls like the logic.
+* Four conversions repeat: plus full scale, a small negative residue, minus full scale and a small
+* positive residue, so each small residue follows a full-scale one of the other sign. Full scale has
+* every dither bit on its own sign. A small residue has every dither bit on its sign (0.12 V) and
+* 0.01 V of input against it, which keeps q at 0 and ends near 0.1 V. Conversion k amplifies step
+* k mod 4. The input changes 1 ns after CLK falls, like the logic.
 .param edge={25n + thigh + 1n} period={thigh + tlow}
-Vinp inp_source 0 pulse({0.6 + swing} {0.6 - swing} {edge} 100p 100p {period - 100p} {2 * period})
+.param hi={0.6 + swing} lo={0.6 - swing} up={0.6 + small} down={0.6 - small}
+Vinp inp_source 0 pwl(0 {down} 100p {hi} {period} {hi} {period + 100p} {up} {2 * period} {up}
++ {2 * period + 100p} {lo} {3 * period} {lo} {3 * period + 100p} {down} {4 * period} {down}) td={edge - period} r=0
 Rinp inp_source vinp 25
-Vinn inn_source 0 pulse({0.6 - swing} {0.6 + swing} {edge} 100p 100p {period - 100p} {2 * period})
+Vinn inn_source 0 pwl(0 {up} 100p {lo} {period} {lo} {period + 100p} {down} {2 * period} {down}
++ {2 * period + 100p} {hi} {3 * period} {hi} {3 * period + 100p} {up} {4 * period} {up}) td={edge - period} r=0
 Rinn inn_source vinn 25
 
 * DITHER AND DAC CHOICE
-* Every dither bit follows the input sign, the largest residue.
-Vbits bits_source 0 pulse(0 {vdd} {edge} 100p 100p {period - 100p} {2 * period})
+* The bit drivers invert bits_source.
+Vbits bits_source 0 pwl(0 0 100p 0 {period} 0 {period + 100p} {vdd} {2 * period} {vdd}
++ {2 * period + 100p} {vdd} {3 * period} {vdd} {3 * period + 100p} 0 {4 * period} 0) td={edge - period} r=0
 .include benches/bit_drivers.spi
 
 .option method=gear reltol=1e-3
-.save v(outp) v(outn) v(nextp) v(nextn) v(vinp) v(vdd) v(xstage.ginp) v(xstage.cxbp) v(xstage.gcm) v(vcm)
-+ v(xstage.xboostp.top) v(xstage.xboostp.bot) v(xstage.xboostp.ctl) v(xstage.xboostp.mid)
+.save v(outp) v(outn) v(nextp) v(nextn) v(sump) v(sumn) v(ph2) v(vinp) v(vdd) v(xstage.ginp) v(xstage.cxbp)
++ v(xstage.gcm) v(vcm) v(xstage.xboostp.top) v(xstage.xboostp.bot) v(xstage.xboostp.ctl) v(xstage.xboostp.mid)
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 * SHORT PHASE
-tran 1n 0.65u
-let held = v(nextp) - v(nextn)
+tran 1n 0.61u
+let held = v(nextp) - v(sump) - v(nextn) + v(sumn)
 let output = v(outp) - v(outn)
+let common = (v(outp) + v(outn)) / 2
 let gate_source_v = v(xstage.ginp) - v(vinp)
 let gate_drain_v = v(xstage.ginp) - v(xstage.cxbp)
 let gate_supply_v = v(xstage.ginp) - v(vdd)
@@ -36,15 +48,6 @@ let lift_v = v(xstage.xboostp.top) - v(xstage.xboostp.ctl)
 let boost_v = v(xstage.xboostp.top) - v(xstage.xboostp.bot)
 let common_gate_v = v(xstage.gcm) - v(vcm)
 let common_drain_v = v(xstage.gcm) - v(xstage.cxbp)
-let t = first_short
-let before = t - 0.5n
-let heldp = t + 25n + 3n
-let heldn = t + 75n + 3n
-meas tran short_pos find held at=$&heldp
-meas tran short_neg find held at=$&heldn
-meas tran reset_pos find output at=$&before
-let before = t + 50n - 0.5n
-meas tran reset_neg find output at=$&before
 meas tran gate_source max gate_source_v from=100n
 meas tran gate_drain max gate_drain_v from=100n
 meas tran gate_supply max gate_supply_v from=100n
@@ -63,19 +66,16 @@ let stresses[5] = boost
 let stresses[6] = common_gate
 let stresses[7] = common_drain
 let stress = vecmax(stresses)
-echo "settling-values short $&short_pos $&short_neg $&reset_pos $&reset_neg"
 echo "bootstrap_stress_v = $&stress"
+echo "settling-first short $&first_short"
+wrdata settling_short.txt held output common v(ph2)
 
 * LONG PHASE
 alterparam thigh=200n
 reset
-tran 1n 1.4u
-let held = v(nextp) - v(nextn)
-let t = first_long
-let heldp = t + 200n + 3n
-let heldn = t + 200n + 225n + 3n
-meas tran long_pos find held at=$&heldp
-meas tran long_neg find held at=$&heldn
-echo "settling-values long $&long_pos $&long_neg"
+tran 1n 1.81u
+let held = v(nextp) - v(sump) - v(nextn) + v(sumn)
+echo "settling-first long $&first_long"
+wrdata settling_long.txt held v(ph2)
 .endc
 .end

@@ -13,6 +13,7 @@ from bazmdac import sine, waves  # noqa: E402
 VREF = 0.6
 BITS = 13
 PERIOD = 50e-9
+HELD_DELAY = 3e-9
 
 
 def conversions(record, count, warmup, supply):
@@ -20,7 +21,7 @@ def conversions(record, count, warmup, supply):
 
     Conversion n samples at CLK rise R_n. The dither and s that the logic launched at the falling edge
     before R_n belong to it, and are read just before R_n. Its decisions are read just before phi2 ends,
-    its residue from the next stage's held sample just before R_(n+1).
+    its residue from the next stage's held sample 3 ns after ph2 falls, when both of its switches are open.
     """
     time = record["time"]
     rises = waves.edges(time, record["v(clk)"], supply / 2, rising=True)
@@ -39,8 +40,8 @@ def conversions(record, count, warmup, supply):
     dp = logic("v(dp)", falls - 1e-9)
     dm = logic("v(dm)", falls - 1e-9)
     q = (dp > 0).astype(int) - (dm > 0).astype(int)
-    held = rises[1:] - 1e-9
-    residue = waves.sample(time, record["v(nextp)"], held) - waves.sample(time, record["v(nextn)"], held)
+    ends = waves.one_in_each(waves.edges(time, record["v(ph2)"], supply / 2, rising=False), rises)
+    residue = waves.sample(time, record["held"], ends + HELD_DELAY)
     return rises[:-1], sine.quantize(residue, VREF, BITS), q, s, dither
 
 
@@ -54,7 +55,7 @@ def main():
 
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     supply = float(os.environ["SIGNOFF_VDD"])
-    names = ["v(clk)", "v(dp)", "v(dm)", "v(p1)", "v(p2)", "v(p3)", "v(s)", "v(nextp)", "v(nextn)"]
+    names = ["v(clk)", "v(dp)", "v(dm)", "v(p1)", "v(p2)", "v(p3)", "v(s)", "v(ph2)", "held"]
     record = waves.read(folder / args.record, names)
     instants, residue, q, s, dither = conversions(record, args.conversions, args.warmup, supply)
     sinad, weights = sine.stage_sinad(instants, residue, q, s, dither, args.fin)

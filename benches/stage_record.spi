@@ -15,7 +15,7 @@ Rinn inn_source vinn 25
 .include cells/subadc.spice
 .include cells/stage.spice
 .option method=gear reltol=1e-3
-.save v(clk) v(dp) v(dm) v(p1) v(p2) v(p3) v(s) v(nextp) v(nextn) i(vdd) i(vrefp) i(vrefn) i(vcm)
+.save v(clk) v(dp) v(dm) v(p1) v(p2) v(p3) v(s) v(ph2) v(nextp) v(nextn) v(sump) v(sumn) i(vdd) i(vrefp) i(vrefn) i(vcm)
 
 .control
 tran 2n $&tstop
@@ -27,6 +27,8 @@ let power = -1000 * (supply * idd + 0.9 * irefp + 0.3 * irefn + 0.6 * icm)
 echo "power_mw = $&power"
 set wr_singlescale
 set wr_vecnames
-wrdata stage.txt v(clk) v(dp) v(dm) v(p1) v(p2) v(p3) v(s) v(nextp) v(nextn)
+* what the next stage keeps: the voltage across its capacitors
+let held = v(nextp) - v(sump) - v(nextn) + v(sumn)
+wrdata stage.txt v(clk) v(dp) v(dm) v(p1) v(p2) v(p3) v(s) v(ph2) held
 .endc
 .end
