@@ -4,17 +4,24 @@
 .include cells/stage.spice
 .include benches/phi2_network.spi
 .include benches/operating_point.spi
+
+* HELD SAMPLE
+* What the next stage keeps is the voltage across its capacitors; this source only reads it.
+Bheld_ac held_ac 0 v = v(nextp_ac) - v(sump_ac) - v(nextn_ac) + v(sumn_ac)
+
 .control
 set wr_singlescale
 set wr_vecnames
 
 * AMPLIFICATION PHASE
-* Output noise of the closed loop; the bench halves it to refer it to the input. The .save list
-* of the transient would leave the noise analysis without vectors, so everything is saved from here.
+* Noise of the held sample, with every noise source's own entry so that the post script can take out
+* the next stage's. The .save list of the transient would leave the noise analysis without vectors,
+* so everything is saved from here.
 save all
-noise v(outp_ac, outn_ac) vinjp dec 10 1k 10G
+noise v(held_ac) vinjp dec 10 1k 10G 1
 setplot noise1
-wrdata noise_phi2.txt onoise_spectrum
+set filetype=ascii
+write noise_phi2.raw
 
 * SAMPLING PHASE
 * The charge frozen on M when phi1e opens carries kT times the capacitance on M, read here at

@@ -9,6 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from bazmdac import loop, noise, waves  # noqa: E402
 
 INPUT_UNITS = 30
+NEXT_STAGE = ".xnext_ac."
 ALLOWED = 0.02
 
 
@@ -49,13 +50,22 @@ def main():
         (summing,) = waves.tagged(log, "summing-node-capacitance", 1)
         if not 1e-12 < summing < 20e-12:
             raise SystemExit(f"summing-node capacitance {summing:.3g} F is not plausible")
-        phase2 = waves.read(folder / "noise_phi2.txt", ["frequency", "onoise_spectrum"])
-        amplified = noise.integrate_rms(phase2["frequency"], phase2["onoise_spectrum"]) / 2
+        frequency, total, sources = noise.read_sources(folder / "noise_phi2.raw")
+        noise.check_sum(total, [density for _, density in sources])
+        removed = [density for name, density in sources if NEXT_STAGE in name]
+        if not removed:
+            raise SystemExit("no noise entry of the next stage's input network in the noise record")
+        own = noise.own_density(total, removed)
+        amplified = noise.integrate_rms(frequency, own) / 2
+        held = noise.integrate_rms(frequency, total) / 2
         sampled = noise.sampled_rms(temperature, summing, INPUT_UNITS * unit)
-        total = noise.combine_rms(sampled, amplified)
-        print(f"input_uvrms = {total * 1e6:.1f}")
+        total_rms = noise.combine_rms(sampled, amplified)
+        print(f"input_uvrms = {total_rms * 1e6:.1f}")
         print(f"# estimate: sampled {sampled * 1e6:.1f} uV from kT and {summing * 1e12:.2f} pF on M, "
-              f"amplification phase {amplified * 1e6:.1f} uV from .noise")
+              f"amplification phase {amplified * 1e6:.1f} uV from .noise of the next stage's held sample")
+        print(f"# the next stage's own noise is taken out: {len(removed)} per-source entries of every device "
+              f"of its input network (input switches, plate-a clamps, bootstraps, delay gates, capacitor plates); "
+              f"with them the held sample carries {held * 1e6:.1f} uV")
 
 
 if __name__ == "__main__":
