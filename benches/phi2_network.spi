@@ -66,6 +66,6 @@ Lcmfb_ac cmfb_ac hold_cmfb 1G
 Lgcm_ac gcm_ac hold_gcm 1G
 Vhold_gcm hold_gcm 0 1.8
 Lgnextp_ac gnextp_ac hold_gnextp 1G
-Vhold_gnextp hold_gnextp 0 1.8
+Vhold_gnextp hold_gnextp 0 {vdd}
 Lgnextn_ac gnextn_ac hold_gnextn 1G
-Vhold_gnextn hold_gnextn 0 1.8
+Vhold_gnextn hold_gnextn 0 {vdd}

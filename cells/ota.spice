@@ -13,18 +13,19 @@ XMcnp firstp vcasn sp vss sg13_lv_nmos w=180u l=0.5u ng=90  ; 3.3 uA/um, as XMre
 XMcnn firstn vcasn sn vss sg13_lv_nmos w=180u l=0.5u ng=90
 
 * FIRST STAGE LOADS
-* A quarter of each load follows the common-mode control, the rest runs
-* from vbn.
-XMlfp sp vbn vss vss sg13_lv_nmos w=90u l=0.5u ng=45  ; 450 uA at the 5 uA/um of XMref
-XMlfn sn vbn vss vss sg13_lv_nmos w=90u l=0.5u ng=45
-XMlcp sp vld vss vss sg13_lv_nmos w=30u l=0.5u ng=15  ; 150 uA, a quarter of the load sets the common-mode loop gain
-XMlcn sn vld vss vss sg13_lv_nmos w=30u l=0.5u ng=15
+* Half of each load follows the common-mode control, the rest runs from vbn.
+* The tail's current moves by a few percent over corners against vbp's
+* replica, and the controlled half absorbs it with 4 mV of common-mode error.
+XMlfp sp vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=30  ; 300 uA at the 5 uA/um of XMref
+XMlfn sn vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=30
+XMlcp sp vld vss vss sg13_lv_nmos w=60u l=0.5u ng=30  ; 300 uA, half the load sets the common-mode loop gain
+XMlcn sn vld vss vss sg13_lv_nmos w=60u l=0.5u ng=30
 
 * COMMON-MODE CONTROL
 * A rising cmfb would raise the load current through a direct gate, which
 * is the wrong sign around two stages. XMsense and XMmirror invert it.
-XMsense vld cmfb vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3  ; 60 uA when cmfb equals vbp
-XMmirror vld vld vss vss sg13_lv_nmos w=12u l=0.5u ng=6  ; 5 uA/um, vld pole well above the loop
+XMsense vld cmfb vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6  ; 120 uA when cmfb equals vbp
+XMmirror vld vld vss vss sg13_lv_nmos w=24u l=0.5u ng=12  ; 5 uA/um, vld pole well above the loop
 Cvld vld vss 10f  ; wire estimate
 
 * OUTPUT STAGE
@@ -67,10 +68,10 @@ XMrso outp phi1 outn vss sg13_lv_nmos w=48u l=0.3u ng=8  ; 200 ohm at VCMO ss co
 * SWITCHED-CAPACITOR COMMON-MODE FEEDBACK
 * The sense capacitors have ports of their own, tied to the outputs in the stage, so a bench can
 * open the common-mode loop outside the OTA.
-XCmp sensep cmfb cap_cmim w=8u l=8u  ; 100 fF, keeps the sense load under 0.2 pF per output
-XCmn sensen cmfb cap_cmim w=8u l=8u
-XCsp csap csbp cap_cmim w=8u l=8u  ; equal to Cm, refresh settles in a few periods
-XCsn csan csbn cap_cmim w=8u l=8u
+XCmp sensep cmfb cap_cmim w=10u l=10u  ; 155 fF, twice the gate of XMsense, 0.3 pF of load per output
+XCmn sensen cmfb cap_cmim w=10u l=10u
+XCsp csap csbp cap_cmim w=10u l=10u  ; equal to Cm, refresh settles in a few periods
+XCsn csan csbn cap_cmim w=10u l=10u
 Ccmfb cmfb vss 5f  ; wire estimate
 
 * The phi2 switches sit in series with Cs inside the common-mode loop. Minimum
