@@ -5,7 +5,7 @@
 .include benches/idle_inputs.spi
 .param thigh=25n tlow=25n tramp=1n powered=1
 
-.option method=gear
+.option method=gear reltol=1e-4
 .save v(outp) v(outn) v(xstage.mp) v(xstage.mn) v(xstage.cmfb) v(xstage.gcm) v(gnextp) v(gnextn)
 .save @n.xstage.xota.xmtail.nsg13_lv_pmos[ids] v(mp_ac) v(mn_ac) i(vtail_ac) v(otap_ac) v(otan_ac) v(cmfb_ac)
 .save v(outp_ac) v(outn_ac) i(vinjp) i(vinjn)
@@ -39,6 +39,9 @@ alter lcmfb_ac = 1e15
 alter lgcm_ac = 1e15
 alter lgnextp_ac = 1e15
 alter lgnextn_ac = 1e15
+alter rgcm_ac = 1e15
+alter rgnextp_ac = 1e15
+alter rgnextn_ac = 1e15
 op
 let held_tail = i(vtail_ac)
 let held_mp = v(mp_ac)

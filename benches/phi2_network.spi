@@ -63,9 +63,14 @@ Rmp_ac release_mp hold_mp 1
 Lmn_ac mn_ac release_mn 1G
 Rmn_ac release_mn hold_mn 1
 Lcmfb_ac cmfb_ac hold_cmfb 1G
+* The bootstrapped gates also hang on 1 ohm during the transient, because with their inductors alone
+* the transient stopped at its first step. The operating point opens the resistors.
 Lgcm_ac gcm_ac hold_gcm 1G
+Rgcm_ac gcm_ac hold_gcm 1
 Vhold_gcm hold_gcm 0 1.8
 Lgnextp_ac gnextp_ac hold_gnextp 1G
+Rgnextp_ac gnextp_ac hold_gnextp 1
 Vhold_gnextp hold_gnextp 0 {vdd}
 Lgnextn_ac gnextn_ac hold_gnextn 1G
+Rgnextn_ac gnextn_ac hold_gnextn 1
 Vhold_gnextn hold_gnextn 0 {vdd}

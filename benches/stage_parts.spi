@@ -68,36 +68,36 @@ XCLP sump ph2 cmi vss sg13_lv_nmos w=4u l=0.13u
 XCLN sumn ph2 cmi vss sg13_lv_nmos w=4u l=0.13u
 
 * CAPACITORS
-XCP01 sump nextp cap_cmim w=5.75u l=5.75u
-XCP02 sump nextp cap_cmim w=5.75u l=5.75u
-XCP03 sump nextp cap_cmim w=5.75u l=5.75u
-XCP04 sump nextp cap_cmim w=5.75u l=5.75u
-XCP05 sump nextp cap_cmim w=5.75u l=5.75u
-XCP06 sump nextp cap_cmim w=5.75u l=5.75u
-XCP07 sump nextp cap_cmim w=5.75u l=5.75u
-XCP08 sump nextp cap_cmim w=5.75u l=5.75u
-XCP09 sump nextp cap_cmim w=5.75u l=5.75u
-XCP10 sump nextp cap_cmim w=5.75u l=5.75u
-XCP11 sump nextp cap_cmim w=5.75u l=5.75u
-XCP12 sump nextp cap_cmim w=5.75u l=5.75u
-XCP13 sump nextp cap_cmim w=5.75u l=5.75u
-XCP14 sump nextp cap_cmim w=5.75u l=5.75u
-XCP15 sump nextp cap_cmim w=5.75u l=5.75u
-XCN01 sumn nextn cap_cmim w=5.75u l=5.75u
-XCN02 sumn nextn cap_cmim w=5.75u l=5.75u
-XCN03 sumn nextn cap_cmim w=5.75u l=5.75u
-XCN04 sumn nextn cap_cmim w=5.75u l=5.75u
-XCN05 sumn nextn cap_cmim w=5.75u l=5.75u
-XCN06 sumn nextn cap_cmim w=5.75u l=5.75u
-XCN07 sumn nextn cap_cmim w=5.75u l=5.75u
-XCN08 sumn nextn cap_cmim w=5.75u l=5.75u
-XCN09 sumn nextn cap_cmim w=5.75u l=5.75u
-XCN10 sumn nextn cap_cmim w=5.75u l=5.75u
-XCN11 sumn nextn cap_cmim w=5.75u l=5.75u
-XCN12 sumn nextn cap_cmim w=5.75u l=5.75u
-XCN13 sumn nextn cap_cmim w=5.75u l=5.75u
-XCN14 sumn nextn cap_cmim w=5.75u l=5.75u
-XCN15 sumn nextn cap_cmim w=5.75u l=5.75u
+XCP01 sump nextp cap_cmim w=6.3u l=6.3u
+XCP02 sump nextp cap_cmim w=6.3u l=6.3u
+XCP03 sump nextp cap_cmim w=6.3u l=6.3u
+XCP04 sump nextp cap_cmim w=6.3u l=6.3u
+XCP05 sump nextp cap_cmim w=6.3u l=6.3u
+XCP06 sump nextp cap_cmim w=6.3u l=6.3u
+XCP07 sump nextp cap_cmim w=6.3u l=6.3u
+XCP08 sump nextp cap_cmim w=6.3u l=6.3u
+XCP09 sump nextp cap_cmim w=6.3u l=6.3u
+XCP10 sump nextp cap_cmim w=6.3u l=6.3u
+XCP11 sump nextp cap_cmim w=6.3u l=6.3u
+XCP12 sump nextp cap_cmim w=6.3u l=6.3u
+XCP13 sump nextp cap_cmim w=6.3u l=6.3u
+XCP14 sump nextp cap_cmim w=6.3u l=6.3u
+XCP15 sump nextp cap_cmim w=6.3u l=6.3u
+XCN01 sumn nextn cap_cmim w=6.3u l=6.3u
+XCN02 sumn nextn cap_cmim w=6.3u l=6.3u
+XCN03 sumn nextn cap_cmim w=6.3u l=6.3u
+XCN04 sumn nextn cap_cmim w=6.3u l=6.3u
+XCN05 sumn nextn cap_cmim w=6.3u l=6.3u
+XCN06 sumn nextn cap_cmim w=6.3u l=6.3u
+XCN07 sumn nextn cap_cmim w=6.3u l=6.3u
+XCN08 sumn nextn cap_cmim w=6.3u l=6.3u
+XCN09 sumn nextn cap_cmim w=6.3u l=6.3u
+XCN10 sumn nextn cap_cmim w=6.3u l=6.3u
+XCN11 sumn nextn cap_cmim w=6.3u l=6.3u
+XCN12 sumn nextn cap_cmim w=6.3u l=6.3u
+XCN13 sumn nextn cap_cmim w=6.3u l=6.3u
+XCN14 sumn nextn cap_cmim w=6.3u l=6.3u
+XCN15 sumn nextn cap_cmim w=6.3u l=6.3u
 
 * WIRE ESTIMATES
 CWNP nextp vss 10f

@@ -2,7 +2,7 @@
 """Writes cells/array.spice: the unit capacitors of both sides, each its own instance, and their plate switches."""
 import sys
 
-UNIT = "cap_cmim w=5.75u l=5.75u"
+UNIT = "cap_cmim w=6.3u l=6.3u"
 
 GROUPS = [  # name, units, plate-b net, reason
     ("CX", 30, "cxb", "input capacitor, 30 Cu"),

@@ -2,8 +2,8 @@
 
 * INPUT PAIR AND TAIL
 XMtail tail vbp vddtail vdd sg13_lv_pmos w=600u l=0.5u ng=60  ; 1.2 mA at the 2 uA/um of XMpdio
-XMinp dp inp tail tail sg13_lv_pmos w=600u l=0.2u ng=60  ; gm 8 mS at ss hot for 80 MHz loop bandwidth
-XMinn dn inn tail tail sg13_lv_pmos w=600u l=0.2u ng=60
+XMinp dp inp tail tail sg13_lv_pmos w=360u l=0.2u ng=36  ; Cgs sits on M and sets sampled noise; 360 um keeps most of the gm
+XMinn dn inn tail tail sg13_lv_pmos w=360u l=0.2u ng=36
 Ctail tail vss 20f  ; wire estimate
 
 * FIRST STAGE CASCODES
