@@ -39,9 +39,6 @@ alter lcmfb_ac = 1e15
 alter lgcm_ac = 1e15
 alter lgnextp_ac = 1e15
 alter lgnextn_ac = 1e15
-alter rgcm_ac = 1e15
-alter rgnextp_ac = 1e15
-alter rgnextn_ac = 1e15
 op
 let held_tail = i(vtail_ac)
 let held_mp = v(mp_ac)

@@ -3,7 +3,7 @@
 * phi2. The loop is opened at each OTA output by a zero-volt injection source and an injection
 * current source, both silent unless a bench gives them an AC value. M, the CMFB node and the
 * bootstrapped gates of the VCM switches and of the next stage's input switches have no DC path in
-* phi2; they hang on 1 GH inductors from sources that a bench sets to the values of a transient.
+* phi2; they hang on inductors from sources that a bench sets to the values of a transient.
 Vclock_ac clk_ac 0 {vdd}
 .nodeset v(xclock_ac.p1_on)=0
 Xclock_ac clk_ac phi1_ac phi1b_ac phi1e_ac phi1eb_ac phi2_ac phi2b_ac ph2_ac phic_ac vdd 0 clockgen
@@ -42,7 +42,10 @@ Xsubadc_ac cxbp_ac cxbn_ac vrefp vrefn phic_ac dp_ac dm_ac vdd 0 subadc
 Xnext_ac outp_ac outn_ac ph2_ac nextp_ac nextn_ac sump_ac sumn_ac gnextp_ac gnextn_ac cmi_next vlogic 0 next_stage
 
 * HOLDS
-* The inductors are open for AC, so what holds the DC values stays out of every small-signal result.
+* The inductors are raised to 1e15 H for the small-signal analyses, where they are open, so what holds
+* the DC values stays out of every result. During the transient they are 1 uH and hold this network
+* where its operating point put it. At 1 GH they let M float at the transient's start, the loop closed
+* through Cf while the OTA sat railed, and the transient stopped at its first steps at three corners.
 * M sits at the transient's common mode. Its differential and the CMFB node are trimmed so that the
 * outputs land where the transient left them; held at fixed values, the open loop at DC would rail them.
 * The CMFB trim is limited to 0.3 V about the transient's value, because beyond it a second operating
@@ -58,19 +61,14 @@ Bservo_od servo_od 0 v = v(servo_gain) * (v(target_od) - (v(otap_ac) - v(otan_ac
 Bhold_mp hold_mp 0 v = v(target_mcm) - v(servo_od) / 2
 Bhold_mn hold_mn 0 v = v(target_mcm) + v(servo_od) / 2
 Bhold_cmfb hold_cmfb 0 v = v(target_cmfb) + 0.3 * tanh(v(servo_gain) * ((v(otap_ac) + v(otan_ac)) / 2 - v(target_ocm)) / 0.3)
-Lmp_ac mp_ac release_mp 1G
+Lmp_ac mp_ac release_mp 1u
 Rmp_ac release_mp hold_mp 1
-Lmn_ac mn_ac release_mn 1G
+Lmn_ac mn_ac release_mn 1u
 Rmn_ac release_mn hold_mn 1
-Lcmfb_ac cmfb_ac hold_cmfb 1G
-* The bootstrapped gates also hang on 1 ohm during the transient, because with their inductors alone
-* the transient stopped at its first step. The operating point opens the resistors.
-Lgcm_ac gcm_ac hold_gcm 1G
-Rgcm_ac gcm_ac hold_gcm 1
+Lcmfb_ac cmfb_ac hold_cmfb 1u
+Lgcm_ac gcm_ac hold_gcm 1u
 Vhold_gcm hold_gcm 0 1.8
-Lgnextp_ac gnextp_ac hold_gnextp 1G
-Rgnextp_ac gnextp_ac hold_gnextp 1
+Lgnextp_ac gnextp_ac hold_gnextp 1u
 Vhold_gnextp hold_gnextp 0 {vdd}
-Lgnextn_ac gnextn_ac hold_gnextn 1G
-Rgnextn_ac gnextn_ac hold_gnextn 1
+Lgnextn_ac gnextn_ac hold_gnextn 1u
 Vhold_gnextn hold_gnextn 0 {vdd}

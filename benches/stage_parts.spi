@@ -24,9 +24,8 @@ Vclk clk_source 0 pulse(0 {vdd} 25n 100p 100p {thigh - 100p} {thigh + tlow})
 Rclk clk_source clk 50
 
 * SOLVER
-* 1 Tohm from every node to ground gives the floating sampled plates an operating point and got the
-* small-signal benches' transients past their first step at ss_1v08_m40c. It moves no charge that a
-* bench reads by more than a microvolt.
+* 1 Tohm from every node to ground gives the next stage's floating plates an operating point. It moves
+* no charge that a bench reads by more than a microvolt.
 .option rshunt=1e12
 
 * STAGE
@@ -50,11 +49,11 @@ Xstage vinp vinn outp outn vrefp vrefn vcm ibias clk p1 p2 p3 s dp dm ph2 vdd 0 
 .subckt next_stage inp inn ph2 nextp nextn sump sumn gatep gaten cmi vdd vss
 
 * DELAYED PHASE
-XND1 ph2x ph2 vss vss sg13_lv_nmos w=1u l=0.13u
+XND1 ph2x ph2 vss vss sg13_lv_nmos w=1u l=0.13u  ; light load on ph2
 XPD1 ph2x ph2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-XND2 ph2d ph2x vss vss sg13_lv_nmos w=2u l=0.13u
+XND2 ph2d ph2x vss vss sg13_lv_nmos w=2u l=0.13u  ; drives both bootstraps' on inputs and XND3
 XPD2 ph2d ph2x vdd vdd sg13_lv_pmos w=4u l=0.13u
-XND3 ph2db ph2d vss vss sg13_lv_nmos w=2u l=0.13u
+XND3 ph2db ph2d vss vss sg13_lv_nmos w=2u l=0.13u  ; both bootstraps' off inputs, 10 um of gate
 XPD3 ph2db ph2d vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * INPUT SWITCHES
@@ -64,7 +63,7 @@ XSWP inp gatep nextp vss sg13_lv_nmos w=10u l=0.13u  ; half the stage's input sw
 XSWN inn gaten nextn vss sg13_lv_nmos w=10u l=0.13u
 
 * PLATE-A CLAMPS
-XCLP sump ph2 cmi vss sg13_lv_nmos w=4u l=0.13u
+XCLP sump ph2 cmi vss sg13_lv_nmos w=4u l=0.13u  ; 0.5 kohm at 0.3 V, with the switch 0.6 ns into 15 Cu
 XCLN sumn ph2 cmi vss sg13_lv_nmos w=4u l=0.13u
 
 * CAPACITORS

@@ -2,7 +2,7 @@
 
 * INPUT PAIR AND TAIL
 XMtail tail vbp vddtail vdd sg13_lv_pmos w=600u l=0.5u ng=60  ; 1.2 mA at the 2 uA/um of XMpdio
-XMinp dp inp tail tail sg13_lv_pmos w=360u l=0.2u ng=36  ; Cgs sits on M and sets sampled noise; 360 um keeps most of the gm
+XMinp dp inp tail tail sg13_lv_pmos w=360u l=0.2u ng=36  ; its flicker noise and the sampled noise of its Cgs on M balance near this area
 XMinn dn inn tail tail sg13_lv_pmos w=360u l=0.2u ng=36
 Ctail tail vss 20f  ; wire estimate
 
@@ -33,6 +33,8 @@ XMdrvp outp firstp vss vss sg13_lv_nmos w=72u l=0.3u ng=8  ; 340 uA, output pole
 XMdrvn outn firstn vss vss sg13_lv_nmos w=72u l=0.3u ng=8
 XMsrcp outp vbo vdd vdd sg13_lv_pmos w=170u l=0.5u ng=17  ; 340 uA, what the power budget leaves
 XMsrcn outn vbo vdd vdd sg13_lv_pmos w=170u l=0.5u ng=17
+Cfirstp firstp vss 15f  ; wire estimate
+Cfirstn firstn vss 15f  ; wire estimate
 
 * OUTPUT SOURCE BIAS
 * The output sources have a gate line of their own. On vbp, the output
@@ -40,8 +42,6 @@ XMsrcn outn vbo vdd vdd sg13_lv_pmos w=170u l=0.5u ng=17
 * left a slow pole-zero pair in the common-mode loop.
 XMbon vbo vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=4  ; 40 uA at the 5 uA/um of the loads
 XMbop vbo vbo vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2  ; 2 uA/um, as the output sources
-Cfirstp firstp vss 15f  ; wire estimate
-Cfirstn firstn vss 15f  ; wire estimate
 
 * COMPENSATION
 XRzp firstp zp vss rppd w=2u l=2.6u b=0  ; 380 ohm, left-half-plane zero near the output pole
@@ -51,9 +51,10 @@ XCcn zn outn cap_cmim w=35u l=35u
 
 * INPUT RESET
 * The summing nodes are shorted to each other until the sampling edge. On
-* their clamps alone, the 4.8 pF on each took 3 to 4 ns at ss cold and kept
-* 0.1 to 0.3% of the phase-1 step, the previous residue's included.
-XMrsi inp phi1e inn vss sg13_lv_nmos w=10u l=0.13u ng=2  ; 0.9 ns differential reset near VCMI, light load on phi1e
+* their clamps alone they settled with 3 to 4 ns at ss cold and kept 0.1 to
+* 0.3% of the phase-1 step at the sampling edge, the previous residue's
+* included.
+XMrsi inp phi1e inn vss sg13_lv_nmos w=10u l=0.13u ng=2  ; 300 ohm near VCMI, 1 ns into 6 pF, light load on phi1e
 
 * OUTPUT RESET
 * During phi1 the first-stage outputs and the outputs are shorted pairwise,
@@ -63,7 +64,7 @@ XMrsi inp phi1e inn vss sg13_lv_nmos w=10u l=0.13u ng=2  ; 0.9 ns differential r
 * 0.3 um NMOS still conducts at VCMO where a 0.13 um one is nearly off,
 * because the longer gate has the lower threshold in this kit.
 XMrsf firstp phi1 firstn vss sg13_lv_nmos w=20u l=0.3u ng=4  ; 180 ohm at 0.43 V, first-stage gain under 1 in phi1
-XMrso outp phi1 outn vss sg13_lv_nmos w=48u l=0.3u ng=8  ; 200 ohm at VCMO ss cold, 0.3 ns reset, low Miller gain on M
+XMrso outp phi1 outn vss sg13_lv_nmos w=48u l=0.3u ng=8  ; 200 ohm at VCMO ss cold, 0.3 ns differential reset
 
 * SWITCHED-CAPACITOR COMMON-MODE FEEDBACK
 * The sense capacitors have ports of their own, tied to the outputs in the stage, so a bench can
@@ -74,9 +75,9 @@ XCsp csap csbp cap_cmim w=10u l=10u  ; equal to Cm, refresh settles in a few per
 XCsn csan csbn cap_cmim w=10u l=10u
 Ccmfb cmfb vss 5f  ; wire estimate
 
-* The phi2 switches sit in series with Cs inside the common-mode loop. Minimum
-* devices at mid-rail gave about 45 kohm at ss cold, a pole near the loop's
-* crossing; 0.3 um gates have the lower threshold here.
+* In phi2 these switches sit in series with Cs inside the common-mode loop.
+* Minimum devices at mid-rail gave about 45 kohm at ss cold and a pole near
+* the loop's crossing. The 0.3 um gates have the lower threshold.
 XM1an csap phi1 vcmo vss sg13_lv_nmos w=4u l=0.3u ng=1  ; 2.4 kohm at 0.54 V ss cold, 0.25 ns into Cs
 XM1ap csap phi1b vcmo vdd sg13_lv_pmos w=4u l=0.3u ng=1
 XM1bn csbp phi1 vbp vss sg13_lv_nmos w=4u l=0.3u ng=1
