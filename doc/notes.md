@@ -4,12 +4,17 @@ Each entry is a design failure met while building the stage, with its cause and 
 
 ## OTA and bias
 
-- Output reset to VCMO did not hold. The common-mode loop fought the reset switches and pulled the rppd divider from 0.60 V to 0.48 V. The outputs are now reset by closing each output stage as a diode, so they sit at the driver Vgs (0.35 to 0.45 V) during phi1.
-- A transmission gate between the outputs left 0.28 V differential at the end of phi1 at ss_1v08_m40c, because both devices are nearly off at mid-rail. The diode reset switches sit near 0.4 V, where an NMOS keeps 0.6 V of gate drive.
-- With the output stage closed as a diode, the common-mode loop lost an inversion and latched the output common mode at 0.14 V. A PMOS switch now cuts the sense device off during phi1.
-- Driving the first-stage loads straight from the switched-capacitor network was positive feedback across two stages. A PMOS sense device and an NMOS mirror invert it.
+- Output reset to VCMO did not hold. The common-mode loop fought the reset switches and pulled the rppd divider from 0.60 V to 0.48 V. The outputs were then reset by closing each output stage as a diode, so they sat at the driver Vgs (0.35 to 0.45 V) during phi1.
+- A transmission gate between the outputs left 0.28 V differential at the end of phi1 at ss_1v08_m40c, because both devices are nearly off at mid-rail. The diode reset switches sat near 0.4 V, where an NMOS keeps 0.6 V of gate drive.
+- With the output stage closed as a diode, the common-mode loop lost an inversion and latched the output common mode at 0.14 V. A PMOS switch cut the sense device off during phi1.
+- The diode reset made phase 2 start from the driver Vgs every cycle. In the settling bench at ss_1v08_m40c (schematic, outputs recorded) the output common mode started phase 2 at 0.39 V, swung from 0.26 to 0.74 V and ended it at 0.474 V, 66 mV under VCMO and falling at 5.7 mV/ns, so the next stage's transmission gate sampled with a lag that depended on its voltage. The outputs and the first-stage outputs are now shorted pairwise in phi1 by 0.3 um NMOS switches, whose lower threshold leaves them conducting at VCMO at 1.08 V and -40 C, and the common-mode loop runs through phi1. Phase 2 now starts within 6 mV of VCMO.
+- With the loop running through phi1, the common-mode feedback node has no DC path in any operating point, which then landed with the outputs at a rail or failed (settling and loop benches at ss_1v08_m40c). The benches start that node near its working value (.nodeset) and hold it, the outputs and the first-stage outputs for the transient's operating point (.ic).
+- The common-mode loop had a phase dip to -126 degrees at 10 MHz and 48 degrees of margin at 44 MHz (loop bench, ss_1v08_95c). The output common mode reached vbp through the gate-drain capacitance of the output sources and moved the tail current. The output sources now have their own gate line (vbo), which gave a single-pole loop up to 10 MHz and 57.5 degrees.
+- The minimum switches of the switched-capacitor common-mode feedback had about 45 kohm at mid-rail at ss cold, in series with Cs inside the loop. 4/0.3 um switches raised the common-mode margin to 62 degrees at ss_1v08_95c.
+- After a full-scale step the output common mode still rang with a 17 ns period and ended phase 2 8 mV above VCMO (settling bench, ss_1v08_m40c). The offset is the current the tail loses against vbp's replica, which only the controlled quarter of the load could absorb. Half of each load is now under common-mode control, with the sense device doubled. The common-mode loop crosses at 78 to 129 MHz with 54 to 59 degrees over the four corners (loop bench), and at ph2's fall the output common mode sits 3 to 6 mV under VCMO and moves by under 0.11 mV/ns (settling bench).
+- The summing nodes reset on their clamps alone with a time constant of about 4 ns at ss_1v08_m40c, so 0.1 to 0.3% of the phase-1 step, including the previous residue through Cf, was still on M at the sampling edge. The clamps' speed depends on VCMI, whose level moved by 1.7 mV between the 25 ns and 200 ns runs, so the small-residue settling error came out at 0.102% (settling bench, schematic). A switch across the OTA inputs on phi1e now resets M differentially in about 1 ns, and the small-residue error fell to 0.004%.
 - A single 3.2 um finger mirrored against 6.4 um fingers gave 47.7 uA instead of 40 uA, from width effects. Finger widths are now equal within each mirror family.
-- ngspice's per-device noise totals for the PSP models do not add up to the total; the per-source entries do, so contributions were read from those.
+- ngspice's per-device noise totals for the PSP models do not add up to the total; the per-source entries do, so contributions are read from those.
 - The common-mode feedback sense capacitors sat on the OTA outputs inside the cell, so no bench could open the common-mode loop. They now have ports of their own (sensep, sensen), tied to the outputs in the stage and placed behind the injection point in the loop bench.
 
 ## Comparator and sub-ADC
@@ -33,27 +38,40 @@ Each entry is a design failure met while building the stage, with its cause and 
 
 ## Benches
 
-- In the small-signal benches, M and the CMFB node held at their transient values left the loops open at DC, and the op railed both outputs near vdd (dc gain read 47 dB instead of 73 dB). M's differential and the CMFB node are now trimmed through the hold inductors so that the outputs land at their transient values; the trim acts at DC only.
+- In the small-signal benches, M and the CMFB node held at their transient values left the loops open at DC, and the op railed both outputs near vdd (dc gain read 47 dB instead of 73 dB). M's differential and the CMFB node are now trimmed through the hold inductors so that the outputs land where the transient left them; the trim acts at DC only.
 - A trim on the CMFB node without a clamp found a second operating point with the node above vdd, where a phi1 switch of the common-mode feedback conducts into vbp and the bias collapses. The trim is now clamped 0.2 V inside the rails.
 - The 1 GH hold inductors with the trim active failed the transient's first timepoint, so the trim is switched on only after the transient.
 - ngspice's .save list of a deck also applies to .noise, which then produced no vectors. The noise bench saves everything before its noise analyses.
+- The next stage was a minimum-length transmission gate onto 15 Cu. Near mid-rail at 1.08 V and -40 C it lagged the output by 5 to 24 mV depending on its voltage, while the settling bench's full-scale residues sat where one of its devices is fully on. The benches now give the next stage its real input network: 15 unit capacitors a side, bootstrapped input switches and plate-a clamps that open on ph2's fall, the switches three gate delays later. The stage and settling benches read the voltage across its capacitors 3 ns after ph2 falls.
+- With the next stage's plates floating in phase 1, the small-signal benches' operating point found no solution at ss_1v08_m40c. 1 Tohm from every node to ground (rshunt) gives them one.
+- With three bootstrapped gates on 1 GH hold inductors, the small-signal benches' transient stopped at its first step at three corners ('timestep too small' at vdd, vrefp or vcm). The gates now also hang on 1 ohm during the transient, which the operating point opens, and that transient runs at reltol=1e-4, because at 1e-3 it stopped at the first clock edge at ss_1v08_m40c.
+- The noise bench integrated the phase-2 noise at the OTA output up to 10 GHz. It now reads the next stage's held sample behind its real switches and takes out every per-source entry of the next stage's own devices, which is that stage's kT/C (41 uV input-referred at ss_1v08_m40c).
+- At 1 kHz about half of the held sample's noise density is the gate-current shot noise of the input pair (entries igs and igd) integrating on M, which floats in .noise. In the stage M is reset every cycle, so this part is overstated; it is kept in the figure (up to 70 uV input-referred from 1 kHz to 100 kHz at ff_1v32_m40c).
 
-## Input-referred noise (row input_noise, unmet)
+## Input-referred noise (row input_noise)
 
-The noise bench gives 201.5 uVrms at tt_1v20_27c and 216.3 uVrms at ss_1v08_95c against 200 (schematic, sampled kT C from the summing-node capacitance plus .noise of the phi2 loop integrated from 1 kHz to 10 GHz). The phi2 part is 150 to 165 uV: about 50 uV of it is OTA flicker noise below 100 kHz, and the rest is thermal noise of the first stage, whose NMOS loads carry 0.8 times the pair's gm because 1.08 V leaves them no headroom. The sampled part is 120 to 140 uV, with 4.2 to 7.6 pF on each summing node (the array gives 3.5 to 4.3 pF of it and the OTA input 0.7 to 3.3 pF, most at ss_1v08_m40c).
+The first stage gave 201.5 uVrms at tt_1v20_27c and 216.3 uVrms at ss_1v08_95c against 200 (noise bench, schematic), with the phase-2 noise integrated at the OTA output up to 10 GHz and 4.2 to 7.6 pF on each summing node, most of the OTA's share of it Cf multiplied by the phase-1 diode reset. The bench now reads the phase-2 noise at the next stage's held sample, behind its real switches, and takes out the next stage's own noise. The sampled part is still kT times the capacitance on M, read at 1 MHz in phase 1, referred to the input through Cx.
+
+With the pairwise reset and that reading, the figure was 193.3 uVrms at ss_1v08_95c, 191.0 at tt_1v20_27c, 190.5 at ff_1v32_m40c and 154.2 at ss_1v08_m40c: met, with no margin. At ss_1v08_95c the input pair's gate capacitance gave 1.3 pF of the 5.6 pF on M, and the pair's flicker noise was 46 uV of the held sample. Both scale with the pair's area in opposite directions, and the two balance near 63 um2 of gate per device.
 
 Attempts:
 
-1. Unit capacitor from 50 fF to 80 fF (cap_cmim 7.25 um square), next-stage copy scaled with it. Noise met at the three other corners (183.0 uVrms at ss_1v08_95c, 167.4 at ss_1v08_m40c, 159.3 at ff_1v32_m40c), but settling failed at ss_1v08_m40c (2.67%, residue 0.785 Vref instead of 0.85) and reached 0.23% at ss_1v08_95c. The long phase ended 13 mV below the short one, so the larger load lets the output drift during phi2; the output reset also left 17 mV of the previous residue. Reverted to 50 fF until the OTA has the headroom for it.
+1. Unit capacitor from 50 fF to 80 fF (cap_cmim 7.25 um square), next-stage copy scaled with it, on the diode-reset OTA. Noise met at the three other corners (183.0 uVrms at ss_1v08_95c, 167.4 at ss_1v08_m40c, 159.3 at ff_1v32_m40c), but settling failed at ss_1v08_m40c (2.67%, residue 0.785 Vref instead of 0.85) and reached 0.23% at ss_1v08_95c. The long phase ended 13 mV below the short one, so the larger load let the output drift during phi2; the output reset also left 17 mV of the previous residue. Reverted to 50 fF.
+2. Input pair from 600 to 360 um (72 um2 of gate each). 189.6 uVrms at ss_1v08_95c, 185.7 at tt_1v20_27c, 182.2 at ff_1v32_m40c, 151.3 at ss_1v08_m40c, with 5.1 pF on M at ss_1v08_95c. Kept, but short of margin at ss_1v08_95c.
+3. Unit capacitor from 50 fF to 60 fF (cap_cmim 6.3 um square in cells/array.py and in the benches' next stage), on the pairwise-reset OTA with the 360 um pair. 175.4 uVrms at ss_1v08_95c, 171.6 at tt_1v20_27c, 167.3 at ff_1v32_m40c and 139.2 at ss_1v08_m40c. Settling stays at 0.002 to 0.004%, so the OTA was not scaled with it. Kept.
+
+At ss_1v08_95c the held sample carries 133 uV input-referred, and 124 uV once the next stage's own 47 uV are taken out. Of it the input pair's channel noise gives 68 uV, the first-stage loads 52 uV, flicker noise 52 uV, the DAC capacitors' VCM switches 48 uV and the pair's gate noise 37 uV. The DAC share is high because the bench's idle decision leaves both DAC capacitors on VCM through their 2 kohm gates.
 
 ## Known hazards kept
 
 - The decoder has no latch of its own for q. The comparators' SR latches hold the previous decision until phic fires, which is 185 ps before phi2 rises at tt_1v20_27c, and a decision takes 0.23 to 0.46 ns. A DAC plate can therefore start towards the previous decision's reference for a few hundred picoseconds. Charge conservation makes the final residue independent of that path, and the settling bench alternates the decision every conversion, so it exercises the case (0.033 to 0.042% against 0.1% at the four corners).
 - In a one-off run of the bootstrap with its input switch at ss_1v08_m40c (schematic, not kept as a bench), the on-resistance was 51 to 72 ohm over 0.35 to 0.85 V. That is within the 100 ohm budget but flat only within 17% rather than 10%, because the switch's body stays at vss and its threshold rises with the source voltage. The stage's SINAD includes its effect.
 
-## Whole-stage SINAD at the slow corners (row function, unmet)
+## Whole-stage SINAD at the slow corners (row function)
 
-The stage bench (64 conversions, schematic, noiseless) gives 79.3 dB at tt_1v20_27c and 75.4 dB at ff_1v32_m40c but 55.2 dB at ss_1v08_95c and 40.1 dB at ss_1v08_m40c. At ss_1v08_m40c the fit residual is 6 mV rms at the output and follows the residue: about +10 mV near +0.1 V, -10 mV near -0.1 V and of the other sign near plus and minus 0.4 V, so the error is a static nonlinearity of the residue path, not memory (adding the previous residue to the fit removes nothing). The same corner also shows the comparators deciding q = 0 up to about 0.25 V of input, where the thresholds are 0.15 V; the redundancy absorbs that, but it points at the comparators reading a plate that is already moving. The cause is not found yet.
+The stage bench (64 conversions, schematic, noiseless) gave 79.3 dB at tt_1v20_27c and 75.4 dB at ff_1v32_m40c but 55.2 dB at ss_1v08_95c and 40.1 dB at ss_1v08_m40c. At ss_1v08_m40c the fit residual was 6 mV rms at the output and followed the residue: about +10 mV near +0.1 V, -10 mV near -0.1 V and of the other sign near plus and minus 0.4 V. Its cause was the output common mode still moving when ph2 fell, read through the next stage's transmission gate, whose lag depended on its voltage (see OTA and bias, and Benches).
+
+With phase 2 starting at VCMO, the summing nodes reset on phi1e and the next stage sampling on its bottom plates, the stage bench gives 83.7 dB at tt_1v20_27c, 83.5 dB at ss_1v08_95c, 83.1 dB at ss_1v08_m40c and 83.2 dB at ff_1v32_m40c. The fit residual is 38 to 41 uV rms at every corner, the 13-bit backend's quantization, and no longer follows the residue (its correlation with the residue is under 0.001, with the previous residue 0.03 to 0.14 over 64 conversions). The comparators at ss_1v08_m40c still decide q = 0 at -0.18 V of input; the redundancy absorbs it, and the peak residue stays at 0.68 Vref.
 
 Attempts:
 
