@@ -10,8 +10,9 @@
 * Four conversions repeat: plus full scale, a small negative residue, minus full scale and a small
 * positive residue, so each small residue follows a full-scale one of the other sign. Full scale has
 * every dither bit on its own sign. A small residue has every dither bit on its sign (0.12 V) and
-* 0.01 V of input against it, which keeps q at 0 and ends near 0.1 V. Conversion k amplifies step
-* k mod 4. The input changes 1 ns after CLK falls, like the logic.
+* 0.01 V of input against it, which keeps q at 0 and ends near 0.1 V. The phase 2 that starts k periods
+* after 25 ns amplifies step k mod 4, so the measured phases (k = 8 to 11, and 4 to 7 in the long run)
+* take the steps in this order. The input changes 1 ns after CLK falls, like the logic.
 .param edge={25n + thigh + 1n} period={thigh + tlow}
 .param hi={0.6 + swing} lo={0.6 - swing} up={0.6 + small} down={0.6 - small}
 Vinp inp_source 0 pwl(0 {down} 100p {hi} {period} {hi} {period + 100p} {up} {2 * period} {up}
