@@ -44,7 +44,7 @@ Each entry is a design failure met while building the stage, with its cause and 
 - ngspice's .save list of a deck also applies to .noise, which then produced no vectors. The noise bench saves everything before its noise analyses.
 - The next stage was a minimum-length transmission gate onto 15 Cu. Near mid-rail at 1.08 V and -40 C it lagged the output by 5 to 24 mV depending on its voltage, while the settling bench's full-scale residues sat where one of its devices is fully on. The benches now give the next stage its real input network: 15 unit capacitors a side, bootstrapped input switches and plate-a clamps that open on ph2's fall, the switches three gate delays later. The stage and settling benches read the voltage across its capacitors 3 ns after ph2 falls.
 - With the next stage's plates floating in phase 1, the small-signal benches' operating point found no solution at ss_1v08_m40c. 1 Tohm from every node to ground (rshunt) gives them one.
-- With three bootstrapped gates on 1 GH hold inductors, the small-signal benches' transient stopped at its first step at three corners ('timestep too small' at vdd, vrefp or vcm). The gates now also hang on 1 ohm during the transient, which the operating point opens, and that transient runs at reltol=1e-4, because at 1e-3 it stopped at the first clock edge at ss_1v08_m40c.
+- With three bootstrapped gates on 1 GH hold inductors, the small-signal benches' transient stopped at its first steps at three corners ('timestep too small' at vdd, vrefp or vcm). At 1 GH the holds let M float once the transient started, so the loop closed through Cf while the network's OTA sat railed from its operating point. The holds are now 1 uH during the transient and 1e15 H for the small-signal analyses, and that transient runs at reltol=1e-4, because at 1e-3 it stopped at the first clock edge at ss_1v08_m40c.
 - The noise bench integrated the phase-2 noise at the OTA output up to 10 GHz. It now reads the next stage's held sample behind its real switches and takes out every per-source entry of the next stage's own devices, which is that stage's kT/C (41 uV input-referred at ss_1v08_m40c).
 - At 1 kHz about half of the held sample's noise density is the gate-current shot noise of the input pair (entries igs and igd) integrating on M, which floats in .noise. In the stage M is reset every cycle, so this part is overstated; it is kept in the figure (up to 70 uV input-referred from 1 kHz to 100 kHz at ff_1v32_m40c).
 
