@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from bazmdac import capacitors, waves  # noqa: E402
 
-UNIT = 50e-15
+UNIT = 60e-15
 
 
 def main():
@@ -20,7 +20,7 @@ def main():
     for name, value in result.items():
         print(f"{name} = {value:.5f}")
     units = " ".join(f"{group} {(positive[group] + negative[group]) / (2 * UNIT):.4f}" for group in capacitors.GROUPS)
-    print(f"# mean units a side (50 fF): {units}")
+    print(f"# mean units a side (60 fF): {units}")
 
 
 if __name__ == "__main__":
