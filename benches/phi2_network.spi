@@ -6,7 +6,7 @@
 * from sources that a bench sets to the values of a transient.
 Vclock_ac clk_ac 0 {vdd}
 .nodeset v(xclock_ac.p1_on)=0
-Xclock_ac clk_ac phi1_ac phi1b_ac phi1e_ac phi1eb_ac phi2_ac phi2b_ac ph2_ac phic_ac vdd 0 clockgen
+Xclock_ac clk_ac phi1_ac phi1b_ac phi1e_ac phi1eb_ac phi2_ac phi2b_ac ph2_ac phih_ac phic_ac vdd 0 clockgen
 Ibias_ac vdd ibias_ac 20u
 Xbias_ac ibias_ac vcmo_ac vcmi_ac vbp_ac vbn_ac vcasn_ac vcasp_ac vdd 0 bias
 Vtail_ac vdd vddtail_ac 0
@@ -36,7 +36,7 @@ Xarray_ac mp_ac mn_ac outp_ac outn_ac vcm vcm vcm vcmi_ac vrefp vrefn phi1e_ac g
 + dacp_hi_ac dacp_hib_ac dacp_lo_ac dacp_lob_ac dacp_cm_ac dacp_cmb_ac dacm_hi_ac dacm_hib_ac dacm_lo_ac dacm_lob_ac dacm_cm_ac dacm_cmb_ac
 + dith1_hi_ac dith1_hib_ac dith1_lo_ac dith1_lob_ac phi1_ac phi1b_ac dith2_hi_ac dith2_hib_ac dith2_lo_ac dith2_lob_ac phi1_ac phi1b_ac
 + dith3_hi_ac dith3_hib_ac dith3_lo_ac dith3_lob_ac phi1_ac phi1b_ac cxbp_ac cxbn_ac vdd 0 array
-Xsubadc_ac cxbp_ac cxbn_ac vrefp vrefn phic_ac dp_ac dm_ac vdd 0 subadc
+Xsubadc_ac vcm vcm ginp_ac ginn_ac vrefp vrefn phi1b_ac phi1eb_ac phih_ac phic_ac dp_ac dm_ac vdd 0 subadc
 
 * NEXT STAGE INPUT
 XNSP_ac outp_ac ph2_ac nextp_ac 0 sg13_lv_nmos w=8u l=0.13u

@@ -26,7 +26,7 @@ Rclk clk_source clk 50
 * STAGE
 * The clock generator's loop acts as a latch while gmin stepping holds CLK near mid-supply, so the
 * operating point starts it in phase 1, where CLK is low at time zero.
-.nodeset v(xstage.xclock.p1_on)={vdd}
+.nodeset v(xstage.xclock.p1_on)={vdd} v(xstage.xclock.clk_late)=0 v(xstage.xclock.p2_onb)={vdd}
 Xstage vinp vinn outp outn vrefp vrefn vcm ibias clk p1 p2 p3 s dp dm ph2 vdd 0 stage
 
 * NEXT STAGE INPUT

@@ -12,27 +12,39 @@ CREFP vrefp 0 100p
 VREFN refn_source 0 0.3
 RREFN refn_source vrefn 50
 CREFN vrefn 0 100p
-VCM vcm_source 0 0.6
-RCM vcm_source vcm 50
-CCM vcm 0 100p
 
 * INPUT
-VINP inp_source vcm {vdiff/2}
-VINN inn_source vcm {-vdiff/2}
+VINP inp_source 0 {0.6 + vdiff/2}
+VINN inn_source 0 {0.6 - vdiff/2}
 RINP inp_source vinp 100
 RINN inn_source vinn 100
-CINP vinp 0 1.5p
-CINN vinn 0 1.5p
 
-* CLOCK
-* The source is inverted by the buffer, so phic rises at 5 ns and every 50 ns after.
-VCLK clock_source 0 pulse({vdd} 0 5n 100p 100p 24.8n 50n)
-RCLK clock_source clock_in 50
-XBP phic clock_in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XBN phic clock_in 0 0 sg13_lv_nmos w=2u l=0.13u
+* CLOCKS
+* CLK rises at 4.5 ns and every 50 ns after, so the third decision is taken near 105 ns and held
+* until phase 1 starts again after 129 ns.
+VCLK clock_source 0 pulse(0 {vdd} 4.5n 100p 100p 24.9n 50n)
+RCLK clock_source clk 50
+.nodeset v(xclock.p1_on)={vdd} v(xclock.clk_late)=0 v(xclock.p2_onb)={vdd}
+Xclock clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phih phic vdd 0 clockgen
+CL1 phi1 0 300f
+CL1B phi1b 0 200f
+CL1E phi1e 0 150f
+CL1EB phi1eb 0 100f
+CL2 phi2 0 400f
+CL2B phi2b 0 300f
+CL2E phi2e 0 100f
+
+* INPUT SWITCHES
+* The bootstraps carry the array's input switches and Cx besides the comparator switches.
+Xboostp vinp ginp phi1 phi1b vdd 0 bootstrap
+Xboostn vinn ginn phi1 phi1b vdd 0 bootstrap
+XSINP vinp ginp cxbp 0 sg13_lv_nmos w=20u l=0.13u
+XSINN vinn ginn cxbn 0 sg13_lv_nmos w=20u l=0.13u
+XCXP cxbp 0 cap_cmim w=31u l=31u
+XCXN cxbn 0 cap_cmim w=31u l=31u
 
 * DEVICE UNDER TEST
-XDUT vinp vinn vrefp vrefn phic dp dm vdd 0 subadc
+XDUT vinp vinn ginp ginn vrefp vrefn phi1b phi1eb phih phic dp dm vdd 0 subadc
 CDP dp 0 10f
 CDM dm 0 10f
 

@@ -1,4 +1,4 @@
-.subckt clockgen clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phic vdd vss
+.subckt clockgen clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phih phic vdd vss
 
 * INPUT BUFFER
 XINAN clk_b clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; small load on the 50 ohm source
@@ -37,20 +37,56 @@ XB1P p1b_pre p1_d2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; fanout 4
 XB2N phi1b p1b_pre vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; 200 fF in 150 ps at ss cold
 XB2P phi1b p1b_pre vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; 200 fF in 150 ps at ss cold
 
-* COMPARATOR CLOCK
-* Taken from the loaded phi1b net, so phic cannot rise before both phi1 switch gates are off
-XK1N p1_done phi1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; light load on phi1b
-XK1P p1_done phi1b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; P/N 2 for equal edges
-XK2N phic p1_done vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; 60 fF plus gate in 150 ps
-XK2P phic p1_done vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; 60 fF plus gate in 150 ps
+* COMPARATOR HOLD AND CLOCK
+* The hold phase starts once phi1b has turned the input switches off and ends on p1_a, two gates
+* before phi1 can turn them on again. The comparators fire two gates into the hold phase, once their
+* bottom plates have settled on vss.
+XK1N1 holdb phi1b k_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 ; weak, delays the hold until the bootstrapped gates are down
+XK1N2 k_stack p1_a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; matches XK1N1
+XK1P1 holdb phi1b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; light load on phi1b
+XK1P2 holdb p1_a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; fast rise ends the hold phase
+XK2N phih holdb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; 40 fF of hold switches in 100 ps at ss cold
+XK2P phih holdb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; 40 fF of hold switches in 100 ps at ss cold
+CKH phih vss 5f ; wire estimate
+XK3N phic_pre phih vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; fanout 3
+XK3P phic_pre phih vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; fanout 3
+XK4N phic phic_pre vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ; 150 fF with the lift units in 150 ps at ss cold
+XK4P phic phic_pre vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ; 150 fF with the lift units in 150 ps at ss cold
 CK phic vss 5f ; wire estimate
 
+* DECISION WAIT
+* Phase 2 starts 0.79 ns after phic at ss cold, where a decision on an input 1 mV from a threshold
+* takes 0.62 ns, so that the plate switches close on a settled decision. The delay acts on the rise of
+* phi2 only, and phase 2 still ends on the clock.
+XW1N p2_w1 phic vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1 ; long gate for delay
+XW1P p2_w1 phic vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 ; long gate for delay
+XW2N p2_w2 p2_w1 vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1 ; long gate for delay
+XW2P p2_w2 p2_w1 vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 ; long gate for delay
+XW3N p2_w3 p2_w2 vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1 ; long gate for delay
+XW3P p2_w3 p2_w2 vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 ; long gate for delay
+XW4N p2_enable p2_w3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; restores the edge for the phase 2 gate
+XW4P p2_enable p2_w3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; restores the edge for the phase 2 gate
+
+* PHASE 2 END
+* clk_late follows CLK through a chain like the decision wait, so that phase 2 ends later by about as
+* much as it starts later and keeps its length. Phase 1 gives up that time; it only has to track the
+* input and reset the amplifier. clk_late rises well before the delayed phic at every corner, so
+* phase 2 still starts on the decision wait.
+XL1N clk_l1 clk_buf vss vss sg13_lv_nmos w=0.5u l=0.45u ng=1 ; long gate for delay
+XL1P clk_l1 clk_buf vdd vdd sg13_lv_pmos w=1u l=0.45u ng=1 ; long gate for delay
+XL2N clk_l2 clk_l1 vss vss sg13_lv_nmos w=0.5u l=0.45u ng=1 ; long gate for delay
+XL2P clk_l2 clk_l1 vdd vdd sg13_lv_pmos w=1u l=0.45u ng=1 ; long gate for delay
+XL3N clk_l3 clk_l2 vss vss sg13_lv_nmos w=0.5u l=0.45u ng=1 ; long gate for delay
+XL3P clk_l3 clk_l2 vdd vdd sg13_lv_pmos w=1u l=0.45u ng=1 ; long gate for delay
+XL4N clk_late clk_l3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; restores the edge for the phase 2 gate
+XL4P clk_late clk_l3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; restores the edge for the phase 2 gate
+
 * PHASE 2 GATE
-* NAND of the clock and phic, low during phase 2
-XP2GN1 p2_onb clk_buf p2_stack vss sg13_lv_nmos w=2u l=0.13u ng=1 ; stacked pair, 2x single
-XP2GN2 p2_stack phic vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; stacked pair, 2x single
-XP2GP1 p2_onb clk_buf vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; fast rise starts the hand-over
-XP2GP2 p2_onb phic vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; matches the clock input
+* NAND of the late clock and the delayed phic, low during phase 2
+XP2GN1 p2_onb clk_late p2_stack vss sg13_lv_nmos w=2u l=0.13u ng=1 ; stacked pair, 2x single
+XP2GN2 p2_stack p2_enable vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; stacked pair, 2x single
+XP2GP1 p2_onb clk_late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; fast rise ends phase 2
+XP2GP2 p2_onb p2_enable vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; matches the clock input
 
 XP2AN p2_a p2_onb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; fanout 3
 XP2AP p2_a p2_onb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; fanout 3

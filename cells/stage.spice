@@ -1,7 +1,7 @@
 .subckt stage vinp vinn outp outn vrefp vrefn vcm ibias clk p1 p2 p3 s dp dm ph2 vdd vss
 
 * CLOCKS
-Xclock clk phi1 phi1b phi1e phi1eb phi2 phi2b ph2 phic vdd vss clockgen
+Xclock clk phi1 phi1b phi1e phi1eb phi2 phi2b ph2 phih phic vdd vss clockgen
 
 * BIAS AND AMPLIFIER
 * M+ goes to the inverting input, so Cf from M+ to outp closes a negative loop.
@@ -9,8 +9,8 @@ Xbias ibias vcmo vcmi vbp vbn vcasn vcasp vdd vss bias
 Xota mn mp outp outn outp outn cmfb vcmo vcmi vbp vbn vcasn vcasp phi1 phi1b phi2 phi2b vdd vdd vss ota
 
 * SUB-ADC
-* The comparators read the Cx bottom plates, which float once phi1 has fallen.
-Xsubadc cxbp cxbn vrefp vrefn phic dp dm vdd vss subadc
+* The comparators sample the input beside the array, through their own switches on its bootstrapped gates.
+Xsubadc vinp vinn ginp ginn vrefp vrefn phi1b phi1eb phih phic dp dm vdd vss subadc
 
 * SWITCH DRIVES
 Xdecoder dp dm s p1 p2 p3 phi1e phi1eb phi2
