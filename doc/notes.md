@@ -18,11 +18,20 @@ Each entry is a design failure met while building the stage, with its cause and 
 - The first sizing (input pairs 4/0.3 um, latch NMOS 2/0.13 um) gave a threshold sigma of 11.5 mV, because the latch offset reaches the input at 0.6 V/V. Input pairs of 8/0.3 um, latch NMOS of 3/0.2 um and an 8 um tail bring sigma to 8 mV and the ss_1v08_m40c delay from 0.70 to 0.46 ns.
 - mm_ok=0 does not switch mismatch off in the kit's ngspice mismatch models. Contributions were studied with gate-offset sources instead.
 - A 50 ps transient step capped the maximum step and took 87 s of CPU. A 0.5 ns step with the pulse breakpoints gives the same thresholds in 20 to 30 s.
+- In the stage at ss_1v08_m40c the thresholds sat at 0.22 to 0.25 V instead of 0.15 V. The comparators read the Cx bottom plates, which float after phi1 and fall by 50 mV in common mode as the OTA leaves its reset, while their threshold pairs sat on quiet 0.6 V taps, so the input pairs carried less current than the threshold pairs. Each comparator now samples the input on its own capacitors: the top plates are released on phi1eb, the bottom plates go from the input to vss, and a reference unit stepping from VREFP to VREFN against four input units sets the threshold. With one input pair, both gates sit at the same voltage when the input is at a threshold. The thresholds bench (staircase in the whole stage, schematic) gives -3 to +3 mV at the four corners.
+- Ladder taps on the sampling capacitors would have needed transmission gates near mid-supply, which measured 17 to 40 kohm at ss_1v08_m40c (one-off run). The capacitor ratio needs switches only to vss and to the references.
+- The first hold switches pulled the input units to VREFN with 0.78 V of gate drive and took 400 ps to settle at ss_1v08_m40c, so the comparators fired on moving plates: +78 and -100 mV in the subadc bench (one sample). The input units now go to vss with the full supply on the gate (150 ps), and the reference unit swings on phi1b, before the hold.
+- With the input units at vss the comparator gates start near 0.6 V at ss cold, where the pair barely conducts. A lift unit on each side, driven by phic, raises both gates by about vdd/7.
+- At ss_1v08_m40c the latch regenerates near mid-supply, where neither latch device has gate drive, at about 90 ps per e-fold: 0.55 ns from phic to a logic level for an input 3 mV from a threshold, 0.62 ns at 1 mV. Wider or longer latch devices and a double-tail latch were no faster (one-off runs). Phase 2 therefore starts 0.79 ns after phic at ss cold, and the thresholds bench prints the margin of the slowest decision.
+- The SR latch at the comparator outputs is replaced by inverters. Both outputs stay low until the decision and hold it until phic falls in phase 1, so a DAC plate stays at VCM until its decision arrives instead of starting towards the previous one.
 
 ## Clock generator
 
 - The operating point failed at ss_1v08_m40c. The loop through both phase gates has 18 inversions and acts as a latch while gmin stepping holds CLK near mid-supply. A .nodeset that starts the generator in phase 1 fixes it.
 - phi2b off to phi1 on was 160 ps at ff_1v32_m40c. A long-gate sense inverter added only 8 ps; a three-inverter sense chain gives 193 ps.
+- The comparator hold (phih) must start only after the bootstrapped input gates are down. With its NAND sized like the other gates it started 8.5 ps after the gate reached its source voltage at ff_1v32_m40c. A weaker pull-down gives 41 to 107 ps at the four corners (clockgen bench).
+- Waiting for the decisions shortened phase 2 by 0.7 ns at ss_1v08_m40c, and settling there went from 0.037% to 0.37% (settling bench, with the CMFB node started where the earlier netlist's operating point put it). The phase 2 gate now takes a delayed copy of CLK, so phase 2 ends later by about as much as it starts later (24.19 ns at ss_1v08_m40c against 24.20 ns before) and phase 1 gives up the time.
+- With the new gates the operating point of the settling bench failed again at ss_1v08_m40c. A .nodeset on the delayed clock and on the phase 2 gate output, beside the one on p1_on, starts the generator in phase 1 at every corner.
 
 ## Switch drives and whole stage
 
@@ -48,16 +57,17 @@ Attempts:
 
 ## Known hazards kept
 
-- The decoder has no latch of its own for q. The comparators' SR latches hold the previous decision until phic fires, which is 185 ps before phi2 rises at tt_1v20_27c, and a decision takes 0.23 to 0.46 ns. A DAC plate can therefore start towards the previous decision's reference for a few hundred picoseconds. Charge conservation makes the final residue independent of that path, and the settling bench alternates the decision every conversion, so it exercises the case (0.033 to 0.042% against 0.1% at the four corners).
+- The decoder has no latch of its own for q. The comparator outputs return to zero in phase 1 and hold the decision from phic until phase 1 starts again, which covers phase 2 at every corner (compare_reset_ps in the clockgen bench). A decision 0.1 mV from a threshold can still end after phi2 rises at ss_1v08_m40c; the DAC plate then stays at VCM until it arrives, and charge conservation makes the final residue independent of that path.
 - In a one-off run of the bootstrap with its input switch at ss_1v08_m40c (schematic, not kept as a bench), the on-resistance was 51 to 72 ohm over 0.35 to 0.85 V. That is within the 100 ohm budget but flat only within 17% rather than 10%, because the switch's body stays at vss and its threshold rises with the source voltage. The stage's SINAD includes its effect.
 
 ## Whole-stage SINAD at the slow corners (row function, unmet)
 
-The stage bench (64 conversions, schematic, noiseless) gives 79.3 dB at tt_1v20_27c and 75.4 dB at ff_1v32_m40c but 55.2 dB at ss_1v08_95c and 40.1 dB at ss_1v08_m40c. At ss_1v08_m40c the fit residual is 6 mV rms at the output and follows the residue: about +10 mV near +0.1 V, -10 mV near -0.1 V and of the other sign near plus and minus 0.4 V, so the error is a static nonlinearity of the residue path, not memory (adding the previous residue to the fit removes nothing). The same corner also shows the comparators deciding q = 0 up to about 0.25 V of input, where the thresholds are 0.15 V; the redundancy absorbs that, but it points at the comparators reading a plate that is already moving. The cause is not found yet.
+The stage bench (64 conversions, schematic, noiseless) gives 79.3 dB at tt_1v20_27c and 75.4 dB at ff_1v32_m40c but 55.2 dB at ss_1v08_95c and 40.1 dB at ss_1v08_m40c. At ss_1v08_m40c the fit residual is 6 mV rms at the output and follows the residue: about +10 mV near +0.1 V, -10 mV near -0.1 V and of the other sign near plus and minus 0.4 V, so the error is a static nonlinearity of the residue path, not memory (adding the previous residue to the fit removes nothing). The same corner also showed the comparators deciding q = 0 up to about 0.25 V of input, where the thresholds are 0.15 V, because they read a plate that was already moving (see Comparator and sub-ADC). With the comparators on their own capacitors the thresholds in the stage are within 3 mV, and the SINAD is unchanged, so the error lies in the residue path. The cause there is not found yet.
 
 Attempts:
 
 1. phi2 (and with it the Cx plate-b switch to VCM) delayed by 0.7 ns behind the comparator clock, four long-gate inverters in the clock generator. SINAD at ss_1v08_m40c stayed at 40.5 dB, settling there rose to 0.31%, and the stage run at ss_1v08_95c stopped with 'timestep too small'. Reverted.
+2. Comparators on their own sampling capacitors, phase 2 started after the slowest decision and ended correspondingly later. The thresholds bench gives -3 to +3 mV at the four corners, and the stage bench gives 40.9 dB at ss_1v08_m40c, 55.5 dB at ss_1v08_95c and 80.1 dB at tt_1v20_27c. Kept, since it removes the threshold error; the SINAD needs the residue path fixed.
 
 ## Planted fault
 
