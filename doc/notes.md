@@ -69,6 +69,15 @@ Attempts:
 1. phi2 (and with it the Cx plate-b switch to VCM) delayed by 0.7 ns behind the comparator clock, four long-gate inverters in the clock generator. SINAD at ss_1v08_m40c stayed at 40.5 dB, settling there rose to 0.31%, and the stage run at ss_1v08_95c stopped with 'timestep too small'. Reverted.
 2. Comparators on their own sampling capacitors, phase 2 started after the slowest decision and ended correspondingly later. The thresholds bench gives -3 to +3 mV at the four corners, and the stage bench gives 40.9 dB at ss_1v08_m40c, 55.5 dB at ss_1v08_95c and 80.1 dB at tt_1v20_27c. Kept, since it removes the threshold error; the SINAD needs the residue path fixed.
 
+## Settling at ss_1v08_m40c (row settling_error, unmet)
+
+Phase 2 now starts after the slowest comparator decision, and the settling bench at ss_1v08_m40c gives 0.145% against 0.1% (schematic); it gave 0.037% before. The 25 ns phase ends 0.7 mV above the 200 ns phase. The other corners give 0.026% (ss_1v08_95c), 0.046% (tt_1v20_27c) and 0.052% (ff_1v32_m40c). The held sample depends on the output common mode, which is still moving when ph2 falls (design review, finding 14), so any shift of the phase edges moves it. The fix belongs to the amplifier's phase 1 reset.
+
+Attempts:
+
+1. Phase 2 started 0.66 ns later than before, with its end unchanged: 0.37% (with the CMFB node started where the earlier netlist's operating point put it; 1.25% where the operating point put it higher, because VCMI then recovers over microseconds).
+2. Phase 2 ended later by the same amount, so it keeps its 24.2 ns: 0.145%.
+
 ## Planted fault
 
 - The first run of the planted fault late_handover did not fail the clock order row although the hand-over lead went to -84 to -203 ps. The clock bench built its list of margins with ngspice's compose, which reads '82.7 -84.5' as a subtraction and so hid every negative margin. The bench now fills its vectors element by element, and the fault fails the row (-128 ps at tt_1v20_27c).
