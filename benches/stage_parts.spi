@@ -31,7 +31,7 @@ Rclk clk_source clk 50
 * STAGE
 * The clock generator's loop acts as a latch while gmin stepping holds CLK near mid-supply, so the
 * operating point starts it in phase 1, where CLK is low at time zero.
-.nodeset v(xstage.xclock.p1_on)={vdd}
+.nodeset v(xstage.xclock.p1_on)={vdd} v(xstage.xclock.clk_late)=0 v(xstage.xclock.p2_onb)={vdd}
 * The OTA's common-mode feedback node has no DC path, so an operating point has a free direction and
 * lands with the outputs at a rail, or fails. The node starts every operating point near its working
 * value, and for a transient it is held there with the outputs and the first-stage outputs, which are
