@@ -124,15 +124,6 @@ XDITH3LP dith3bp dith3_lo vrefn vss sg13_lv_nmos w=1u l=0.13u
 XDITH3CNP dith3bp dith3_cm vcm vss sg13_lv_nmos w=1u l=0.3u
 XDITH3CPP dith3bp dith3_cmb vcm vdd sg13_lv_pmos w=2u l=0.3u
 
-* WIRE ESTIMATES
-CWMP mp vss 30f
-CWOP outp vss 20f
-CWXP cxbp vss 20f
-CWDACPP dacpbp vss 10f
-CWDACMP dacmbp vss 10f
-CWDITH1P dith1bp vss 4f
-CWDITH2P dith2bp vss 4f
-CWDITH3P dith3bp vss 4f
 
 * NEGATIVE SIDE
 
@@ -252,13 +243,4 @@ XDITH3LN dith3bn dith3_lob vrefp vdd sg13_lv_pmos w=2u l=0.13u
 XDITH3CNN dith3bn dith3_cm vcm vss sg13_lv_nmos w=1u l=0.3u
 XDITH3CPN dith3bn dith3_cmb vcm vdd sg13_lv_pmos w=2u l=0.3u
 
-* WIRE ESTIMATES
-CWMN mn vss 30f
-CWON outn vss 20f
-CWXN cxbn vss 20f
-CWDACPN dacpbn vss 10f
-CWDACMN dacmbn vss 10f
-CWDITH1N dith1bn vss 4f
-CWDITH2N dith2bn vss 4f
-CWDITH3N dith3bn vss 4f
 .ends
