@@ -5,7 +5,9 @@ PYTHON  ?= python3
 
 RTL     := rtl/dither_lfsr.sv rtl/dither_cosim.sv
 
-.PHONY: typ corners mc test rtl layout pex cal datasheet
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: typ corners mc test rtl layout pex picture cal datasheet
 
 # LOGIC FOR D_COSIM
 rtl: build/rtl/dither
@@ -13,6 +15,23 @@ rtl: build/rtl/dither
 build/rtl/dither: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
+
+# LAYOUT
+# Magic prints a line for every placed instance; its log is kept and only the area is shown.
+layout: build/layout/array.gds
+
+build/layout/array.gds: layout/array.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/array.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "make layout: no GDS written" >&2; exit 1; }
+	@grep "array area" build/layout/magic.log
+
+pex: layout
+	signoff extract signoff/array.toml array
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/array.gds doc/array.png
 
 # SIMULATION
 typ: rtl
@@ -26,13 +45,14 @@ mc: rtl
 	signoff sim $(CONFIG) capacitors --corner tt_1v20_27c --samples 20 --seed $(SEED)
 	signoff sim $(CONFIG) offset --corner tt_1v20_27c --samples 8 --seed $(SEED)
 
-test: rtl
+test: rtl layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/array.toml
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
 # NOT BUILT YET
-layout pex cal datasheet:
+cal datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1

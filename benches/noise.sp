@@ -9,6 +9,12 @@
 * What the next stage keeps is the voltage across its capacitors; this source only reads it.
 Bheld_ac held_ac 0 v = v(nextp_ac) - v(sump_ac) - v(nextn_ac) + v(sumn_ac)
 
+* UNIT PROBE
+* One unit capacitor as the array's schematic draws it, measured by AC at the end of the run. The
+* array's own instances are renumbered in its extracted view, so none of them can be named here.
+Vunit_probe unit_probe 0 dc 0 ac 0
+Xunit_probe unit_probe 0 cap_cmim w=6.3u l=6.3u
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -36,8 +42,12 @@ alter imn_ac acmag = -0.5
 ac lin 1 1Meg 1Meg
 let admittance = 1 / (v(mp_ac) - v(mn_ac))
 let summing = imag(admittance) / (2 * pi * 1e6)
-let unit = @c.xarray_ac.xcxp01.c1[capacitance]
 echo "summing-node-capacitance $&summing"
+alter imp_ac acmag = 0
+alter imn_ac acmag = 0
+alter vunit_probe acmag = 1
+ac lin 1 1Meg 1Meg
+let unit = abs(imag(i(vunit_probe))) / (2 * pi * 1e6)
 echo "input-capacitor-unit $&unit"
 .endc
 .end

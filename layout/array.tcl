@@ -205,6 +205,10 @@ foreach side {-1 1} {
             rect metal3 [expr {$xc + $side * 0.25}] [expr {$y - 0.2}] [unit_x $side $inner 1.5] [expr {$y + 0.2}]
             rect via3 [expr {$xc - 0.15}] [expr {$y - 0.15}] [expr {$xc + 0.15}] [expr {$y + 0.15}]
         }
+        if {![llength $rows]} {
+            puts "no unit of $group on the map"
+            set rows 12
+        }
         set top [expr {[unit_y [lindex $rows 0] $track] + 0.25}]
         if {$group eq "out"} {
             set bottom [expr {[unit_y [lindex $rows end] $track] - 0.25}]
