@@ -45,6 +45,63 @@ Each entry is a design failure met while building the stage, with its cause and 
 - The 200-conversion record with the trapezoidal rule stopped at 7.975 us, on a CLK rise, with 'timestep too small' at vrefp. The whole-stage benches now use gear integration at reltol=1e-3.
 - Cf plate b is wired to the output, like Cx plate a to M, so no switch sits in the feedback path. It is reset with the output during phi1, and the charge it then holds is the same on both sides, so it leaves no differential term.
 
+## Array layout
+
+layout/array.tcl draws the array and its switches from the kit's generators and writes build/layout/array.gds (`make layout`). The 156 units form a core of 13 rows by 12 columns, six columns a side, inside one ring of 54 dummies whose plates are both on vss. The switches sit in one row under the core and the two summing-node clamps above it. The whole cell is 135.5 x 186.1 um (25,210 um2), of which the capacitors with their dummy ring take 120.6 x 129.3 um.
+
+The positive half is drawn below, outer column first; rows 7 to 12 repeat rows 5 to 0, and the negative half is its mirror image about the middle of the array.
+
+```
+row 0   F F F F F F
+row 1   X M P X M P
+row 2   X M X P X M
+row 3   F X P X M X
+row 4   X P X M X P
+row 5   X X M X P X
+row 6   F 1 P 2 M 3
+```
+
+F is Cf, X Cx, P CD+, M CD-, and 1 to 3 the dither units. `make picture` redraws doc/array.png from the GDS.
+
+- Every group is symmetric about the middle row and between the two halves, so a linear gradient in either direction cancels in each group, and the two halves of each differential capacitor see the same surroundings. The odd unit of each odd group sits on the middle row.
+- Every DAC and dither unit sits inside the outer ring of the core, so all eight of its neighbours have M on their top plates. The 23 edge places of a half, which see a dummy on one side, take the 15 Cf units and 8 Cx units.
+- CD+ and CD- are interleaved with Cx, and the dither units sit between the DAC units of the middle row with Cx above and below them.
+- M runs on TopMetal2 only: a 2 um strap over each column, joined to its unit by TopVia2, and a bus a side over the top dummy row. The straps continue over the bottom dummy row, so every active unit has a strap across both of its horizontal gaps.
+- Plate b leaves each unit through a Metal5 tab into the gap below it, where Via4 can sit 0.95 um from the MIM (the kit wants 0.81 um), then a Metal4 riser under the plate and a Metal3 track for each group and row. The tracks run under the bottom plates and cross the gaps between columns under Metal4 strips on vss, so no plate-b wire sees M. Beside the core each group's track lands on a Metal4 collector that turns under the core into a leg over the switches.
+- The switches are single-finger devices with guard rings, NMOS towards the outside and PMOS towards the middle.
+
+The extraction (`make pex`) gives every unit between 0.64 and 0.66 fF of wiring to M beyond its MIM: 0.654 fF for a CD+ unit, 0.656 fF for CD-, 0.652, 0.652 and 0.660 fF for the three dither units and 0.642 fF for Cx. The array's own configuration (signoff/array.toml) holds the extracted mean DAC capacitor over 15 times the mean dither capacitor within 0.1%, without mismatch:
+
+| corner | DAC to dither error (extracted) |
+|---|---|
+| tt_1v20_27c | 0.00057 % |
+| ss_1v08_95c | 0.00015 % |
+| ff_1v32_m40c | 0.00072 % |
+
+With the array extracted and the rest of the stage schematic, the stage benches give:
+
+| bench, corner | figure | extracted array | schematic with wire estimates |
+|---|---|---|---|
+| capacitors, tt_1v20_27c, no mismatch | DAC to dither error | 0.00057 % | 0 % |
+| | delta | -0.0014 % | 0 % |
+| | Cx to DAC error | -0.020 % | 0 % |
+| capacitors, tt_1v20_27c, 20 samples from seed 1 | delta, 3 sigma | -0.062 % | -0.076 % |
+| | DAC to dither error, 3 sigma | 0.229 % | 0.209 % |
+| | Cx to DAC error, 3 sigma | -0.091 % | 0.117 % |
+| settling, tt_1v20_27c | settling error | 0.0009 % | 0.0007 % |
+| | small-residue settling error | 0.0027 % | 0.0031 % |
+| settling, ss_1v08_m40c | settling error | 0.0056 % | 0.0039 % |
+| | small-residue settling error | 0.010 % | 0.010 % |
+| loop, ss_1v08_95c | phase margin | 87.5 deg | 88.1 deg |
+| | common-mode phase margin | 54.1 deg | 54.4 deg |
+| noise, ss_1v08_95c | input-referred noise | 176.0 uVrms | 175.4 uVrms (earlier run, see Benches) |
+
+The mismatch samples draw differently in the two views, because the extracted netlist orders the units differently, so the 3-sigma figures compare only as spreads. At ss_1v08_95c the extracted array puts 6.08 pF on each summing node and its unit measures 66.5 fF.
+
+- The first DRC of the layout failed pSD.i and pSD.j at 46 places, one at every switch. The devices had been drawn with their gate contact on one end only, and the generator then leaves too little implant between the gate and the guard ring at the other end. Every device now has both contacts, and the unused pad is stretched over the ring to Metal2's minimum area.
+- The first LVS found each dummy of the outer columns on a net of its own: their Metal5 bridges stopped 0.1 um short of the plate above. Fixed in the script.
+- The noise bench read the unit capacitance from @c.xarray_ac.xcxp01.c1, which the extraction renumbers. It now measures one unit capacitor of the array's size by AC at the end of the same run, the same value it read before.
+
 ## Benches
 
 - In the small-signal benches, M and the CMFB node held at their transient values left the loops open at DC, and the op railed both outputs near vdd (dc gain read 47 dB instead of 73 dB). M's differential and the CMFB node are now trimmed through the hold inductors so that the outputs land where the transient left them; the trim acts at DC only.
@@ -56,6 +113,8 @@ Each entry is a design failure met while building the stage, with its cause and 
 - With three bootstrapped gates on 1 GH hold inductors, the small-signal benches' transient stopped at its first steps at three corners ('timestep too small' at vdd, vrefp or vcm). At 1 GH the holds let M float once the transient started, so the loop closed through Cf while the network's OTA sat railed from its operating point. The holds are now 1 uH during the transient and 1e15 H for the small-signal analyses, and that transient runs at reltol=1e-4, because at 1e-3 it stopped at the first clock edge at ss_1v08_m40c.
 - The noise bench integrated the phase-2 noise at the OTA output up to 10 GHz. It now reads the next stage's held sample behind its real switches and takes out every per-source entry of the next stage's own devices, which is that stage's kT/C (41 uV input-referred at ss_1v08_m40c).
 - At 1 kHz about half of the held sample's noise density is the gate-current shot noise of the input pair (entries igs and igd) integrating on M, which floats in .noise. In the stage M is reset every cycle, so this part is overstated; it is kept in the figure (up to 70 uV input-referred from 1 kHz to 100 kHz at ff_1v32_m40c).
+
+- The noise bench's phase-1 AC finds no operating point at ss_1v08_95c on the schematic array, with or without the wire estimates and with the deck from before the unit probe alike: gmin stepping, source stepping and the transient operating point all fail, so the run gives no figure. With the extracted array the same deck converges (176.0 uVrms). The cause has not been found; the 175.4 uVrms of the schematic comes from an earlier run of the bench.
 
 ## Input-referred noise (row input_noise)
 
@@ -99,3 +158,4 @@ Attempts:
 ## Planted fault
 
 - The first run of the planted fault late_handover did not fail the clock order row although the hand-over lead went to -84 to -203 ps. The clock bench built its list of margins with ngspice's compose, which reads '82.7 -84.5' as a subtraction and so hid every negative margin. The bench now fills its vectors element by element, and the fault fails the row (-128 ps at tt_1v20_27c).
+- The planted layout fault dither_on_dac writes the first dither unit of the map's middle row as a CD+ unit. LVS of the array's own configuration catches it: the first dither group has no capacitor on either side, and CD+ has one unit too many.
