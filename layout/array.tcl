@@ -1,18 +1,12 @@
-# Capacitor array of the first stage and the switches on its plates, drawn for Magic in batch.
-
 # UNIT GRID
-# Plate b of every unit (Metal5) reaches its switch through a tab into the gap below the unit,
-# down to Metal3 tracks that run under the bottom plates. M is TopMetal2 only: a strap per
-# column over the top plates and one bus per side over the top dummy row.
 set unit 7.5          ;# Metal5 bottom plate of a 6.3 um cap_cmim
 set gap 1.2
 set pitch [expr {$unit + $gap}]
 set track_of {cx 0.9 out 1.85 dacp 2.8 dacm 3.75 dith1 4.7 dith2 5.65 dith3 6.6}
 
 # MAP
-# One half, outer column first, rows 0 to 6 from the top; rows 7 to 12 mirror rows 5 to 0, and
-# the negative side mirrors the positive one about the middle. F is Cf, X Cx, P CD+, M CD-,
-# 1 to 3 the dither units. Every DAC and dither unit sits inside the outer ring of Cf and Cx.
+# Positive half, outer column first, rows 0 to 6 from the top. Rows 7 to 12 repeat rows 5 to 0
+# and the negative half mirrors this one.
 set half_rows {
     {F F F F F F}
     {X M P X M P}
@@ -43,7 +37,7 @@ proc name_net {text layer x y {port 0}} {
     }
 }
 
-# Via stacks between two metal levels, centred on x y.
+# via stack centred on x y
 proc stack {x y from to} {
     set cut {1 via1 2 via2 3 via3 4 via4}
     for {set level $from} {$level < $to} {incr level} {
@@ -53,8 +47,8 @@ proc stack {x y from to} {
     rect metal$to [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# A unit's own frame: u from its outer edge inwards, v from its bottom edge up. side is -1 for the
-# positive half (left), +1 for the negative half (right); column -1 and rows -1 and 13 are dummies.
+# Unit frame: u from the outer edge inwards, v from the bottom edge up. side is -1 for the
+# positive half, which lies left. Column -1 and rows -1 and 13 are the dummy ring.
 proc outer_edge {side column} {
     global unit pitch gap
     return [expr {$side * ($gap / 2 + (5 - $column) * $pitch + $unit)}]
@@ -99,7 +93,8 @@ foreach side {-1 1} {
     }
 }
 
-# Tab, via to Metal4 at least 0.81 um from the MIM, riser under the plate, via onto the track.
+# Plate b goes down through a tab into the gap below the unit, because Via4 must stay 0.81 um
+# clear of the MIM.
 foreach entry $units {
     lassign $entry side column row group
     set track [dict get $track_of $group]
@@ -110,8 +105,7 @@ foreach entry $units {
 }
 
 # DUMMY RING
-# Both plates on vss: bottom plates joined on Metal5, top plates on TopMetal1, the two tied by
-# TopVia1 outside the ring.
+# both plates on vss
 set ring {}
 foreach side {-1 1} {
     for {set column -1} {$column <= 5} {incr column} {
@@ -139,15 +133,15 @@ foreach side {-1 1} {
         urect metal5 $side -1 $row 0 0.1 $unit [expr {-$gap - 0.1}]
         urect metal6 $side -1 $row 2.75 0.9 4.75 [expr {-$gap - 0.9}]
     }
-    # tie outside the top outer corner
+    # plates tied outside the corner
     urect metal5 $side -1 -1 -3.0 2.75 0.1 4.75
     urect metal6 $side -1 -1 -3.0 2.75 0.9 4.75
     urect via5 $side -1 -1 -2.5 3.44 -1.88 4.06
 }
 
 # SHIELDS
-# Metal4 on vss under every vertical gap keeps the Metal3 tracks out of sight of M where they
-# leave the bottom plates' cover.
+# Metal4 on vss under every vertical gap hides the plate-b tracks from M where they leave the
+# cover of the bottom plates.
 set shield_bottom -10.4
 set shield_top [unit_y -1 $unit]
 set shield_x {}
@@ -180,8 +174,6 @@ foreach entry $units {
 }
 
 # TRACKS AND COLLECTORS
-# Each group's Metal3 track in a row runs from its innermost unit out to the group's Metal4
-# collector beside the array; the collectors turn under the array into legs over the switches.
 set collectors {out cx dacp dacm dith1 dith2 dith3}
 set leg_y {cx -11.5 dacp -12.5 dacm -13.5 dith1 -14.5 dith2 -15.5 dith3 -16.5}
 proc collector_x {side group} {
@@ -223,9 +215,6 @@ foreach side {-1 1} {
 }
 
 # SWITCHES
-# One finger each, in a row under the legs with their top guard rings on one line: NMOS outside,
-# PMOS towards the middle. Drains rise on Metal3 to their group's leg, sources fall to the
-# reference buses, gates fall on Metal2 to their labels or to the shared gate lines.
 set ring_top -18.0
 set bus_y {vrefp -41.0 vrefn -42.0 vcm -43.0}
 set shared_gates {dacp_cm dacp_cmb dacm_cm dacm_cmb dith1_cm dith1_cmb dith2_cm dith2_cmb dith3_cm dith3_cmb}
@@ -259,10 +248,9 @@ proc device_cell {type w l} {
     return $cell
 }
 
-# Places a device with its cell origin at x y and returns the drain and source stub centres and
-# the centre of the gate pad in use. Both gate contacts are drawn, because the generator leaves
-# too little implant between the gate and the ring on a side without one; the idle pad is
-# stretched over the ring to Metal2's minimum area.
+# Both gate contacts are drawn, because with one the generator leaves too little implant between
+# the gate and the guard ring at the other end (pSD.i, pSD.j). The idle pad is stretched to
+# Metal2's minimum area.
 proc place_device {type w l x y {gate_on_top 0}} {
     set cell [device_cell $type $w $l]
     set half_width [expr {0.7 + $l / 2}]
@@ -336,7 +324,7 @@ foreach {side slot type w l group source gate} $bank {
     }
 }
 
-# Guard rings joined along their top edge: NMOS to vss per side, PMOS of both sides to vdd.
+# guard rings, joined along their top edge
 foreach side {-1 1} {
     set outer [expr {$side * (61.0 - 0.15)}]
     set inner [expr {$side * (61.0 - $slot_pitch * 12 - 1.25)}]
@@ -350,7 +338,6 @@ rect metal1 [expr {-$pmos_edge}] [expr {$ring_top - 0.08}] $pmos_edge [expr {$ri
 name_net vdd metal1 0 $ring_top 1
 
 # SUMMING-NODE CLAMPS
-# Above the top dummy row, fed from M's bus by a TopMetal2 stub and a stack down to Metal3.
 set clamp_y 126.0
 set stack_y 124.5
 foreach side {-1 1} {
@@ -380,7 +367,7 @@ foreach side {-1 1} {
     rect metal2 [expr {$gate_x - 0.1}] 130.0 [expr {$gate_x + 0.1}] 131.45
     stack $gate_x 131.45 2 4
 
-    # guard ring to the shield between the two inner columns
+    # ring to the inner shield
     set ring_bottom [expr {$clamp_y - $half_height}]
     set shield [expr {[unit_x $side 5 0] + $side * $gap / 2}]
     rect metal4 [expr {$shield - 0.9}] $shield_top [expr {$shield + 0.9}] [expr {$ring_bottom + 0.2}]
