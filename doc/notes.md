@@ -98,6 +98,8 @@ With the array extracted and the rest of the stage schematic, the stage benches 
 
 The mismatch samples draw differently in the two views, because the extracted netlist orders the units differently, so the 3-sigma figures compare only as spreads. At ss_1v08_95c the extracted array puts 6.08 pF on each summing node and its unit measures 66.5 fF.
 
+The other benches that hold the array ran once on the extracted view at tt_1v20_27c: ota (71.5 dB of DC gain), offset without mismatch (0.00 mV), startup (149.1 ns), thresholds (-3 and +3 mV, 194 ps of decision margin) and stage (83.1 dB SINAD at 2.94 mW). The 200-conversion stage_typ, which draws its stage the same way as stage, was not run.
+
 - The first DRC of the layout failed pSD.i and pSD.j at 46 places, one at every switch. The devices had been drawn with their gate contact on one end only, and the generator then leaves too little implant between the gate and the guard ring at the other end. Every device now has both contacts, and the unused pad is stretched over the ring to Metal2's minimum area.
 - The first LVS found each dummy of the outer columns on a net of its own: their Metal5 bridges stopped 0.1 um short of the plate above. Fixed in the script.
 - The noise bench read the unit capacitance from @c.xarray_ac.xcxp01.c1, which the extraction renumbers. It now measures one unit capacitor of the array's size by AC at the end of the same run, the same value it read before.
