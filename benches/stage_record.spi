@@ -14,7 +14,9 @@ Rinn inn_source vinn 25
 
 .include cells/subadc.spice
 .include cells/stage.spice
-.option method=gear reltol=1e-3
+* reltol 2e-3 moved no held residue by more than 0.03 mV against 1e-3 (8 conversions at three
+* corners) and saves a fifth of the CPU time.
+.option method=gear reltol=2e-3
 .save v(clk) v(dp) v(dm) v(p1) v(p2) v(p3) v(s) v(ph2) v(nextp) v(nextn) v(sump) v(sumn) i(vdd) i(vrefp) i(vrefn) i(vcm)
 
 .control

@@ -45,6 +45,11 @@ Each entry is a design failure met while building the stage, with its cause and 
 - The 200-conversion record with the trapezoidal rule stopped at 7.975 us, on a CLK rise, with 'timestep too small' at vrefp. The whole-stage benches now use gear integration at reltol=1e-3.
 - Cf plate b is wired to the output, like Cx plate a to M, so no switch sits in the feedback path. It is reset with the output during phi1, and the charge it then holds is the same on both sides, so it leaves no differential term.
 
+## Simulation time
+
+- The whole-stage records (stage and stage_typ) run gear at reltol=2e-3 instead of 1e-3. Over 8 conversions after 4 of warm-up (schematic array, tt_1v20_27c, ss_1v08_95c and ss_1v08_m40c), no held residue moved by more than 0.025 mV, a sixth of the 13-bit step of 0.146 mV, and the CPU time fell by 19 to 25% (58 against 72 s at ss_1v08_m40c).
+- A longer print step (tran 5n, which also lifts the largest time step) moved the residues by up to 0.11 mV and saved under 2%. abstol=1e-10 with vntol=1e-5 moved them by 3 uV and saved nothing, and maxord=2 changed nothing. None of them was kept. reltol=2e-3 with tran 5n moved a residue by 0.154 mV, more than one step.
+
 ## Array layout
 
 layout/array.tcl draws the array and its switches from the kit's generators and writes build/layout/array.gds (`make layout`). The 156 units form a core of 13 rows by 12 columns, six columns a side, inside one ring of 54 dummies whose plates are both on vss. The switches sit in one row under the core and the two summing-node clamps above it. The whole cell is 135.5 x 186.1 um (25,210 um2), of which the capacitors with their dummy ring take 120.6 x 129.3 um.
