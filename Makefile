@@ -7,7 +7,7 @@ RTL     := rtl/dither_lfsr.sv rtl/dither_cosim.sv
 
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: typ corners mc test rtl layout pex picture cal datasheet
+.PHONY: typ corners mc crossings test rtl layout pex picture cal datasheet
 
 # LOGIC FOR D_COSIM
 rtl: build/rtl/dither
@@ -44,6 +44,14 @@ mc: rtl
 	signoff sim $(CONFIG) subadc --corner tt_1v20_27c --samples 20 --seed $(SEED)
 	signoff sim $(CONFIG) capacitors --corner tt_1v20_27c --samples 20 --seed $(SEED)
 	signoff sim $(CONFIG) offset --corner tt_1v20_27c --samples 8 --seed $(SEED)
+
+# CROSSINGS
+# Each block's shortest bench where the signoff corners do not go; run once outside CI.
+CROSSINGS := ss_1v08_m40c,ff_1v08_95c,ss_1v08_95c_bcs,ff_1v32_m40c_wcs
+
+crossings: rtl layout
+	signoff sim benches/crossings.toml clockgen subadc capacitors ota loop noise settling thresholds startup \
+		--corner $(CROSSINGS) --out build/crossings
 
 test: rtl layout
 	$(PYTHON) -m pytest -q tests

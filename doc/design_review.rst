@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through two reviews that worked from the specification and the plan alone. The table keeps every fault they showed with a failing case, what we did about it, and the run that shows the fix holds. Cases 1 to 10 come from the first review, 11 to 13 from the second. "Not built yet" means the part that carries the check is on the pending list (signoff/pending).
+The plan went through two reviews that worked from the specification and the plan alone, and the first whole stage through a third, which ran short cases of it at ss_1v08_m40c. The table keeps every fault they showed with a failing case, what we did about it, and the run that shows the fix holds. Cases 1 to 10 come from the first review, 11 to 13 from the second and 14 to 18 from the third. "Not built yet" means the part that carries the check is on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ The plan went through two reviews that worked from the specification and the pla
    * - 6
      - One plate-b wire crossing an M plate adds 0.5 fF to a dither capacitor, a 0.33% ratio error the calibration cannot remove.
      - major
-     - Layout rule: no plate-b net on or beside M, dither units with the same neighbours as DAC units, extracted ratio held to 0.1%.
-     - not built yet (array layout and its configuration)
+     - Layout rule: no plate-b net on or beside M, dither units with the same neighbours as DAC units, extracted ratio held to 0.1%. M runs on TopMetal2 only, and plate-b tracks cross the column gaps under Metal4 strips on vss.
+     - capacitors bench on the extracted array in its own configuration (row ``dac_dither_drawn``, signoff/array.toml); the planted fault ``dither_on_dac`` must fail its LVS
    * - 7
      - One signoff pass was estimated at 140 to 210 core-minutes against 30 minutes of CI on 8 cores.
      - major
@@ -77,3 +77,28 @@ The plan went through two reviews that worked from the specification and the pla
      - major
      - Add a model and calibration case with CD+ one Cu larger on both sides (delta near 3%), both s at q = +1 and -1, estimate held to 10%.
      - not built yet (model and calibration benches)
+   * - 14
+     - Phase 1 reset each output to the driver Vgs with the common-mode sense cut off, so at ss_1v08_m40c the output common mode was still moving at 4 to 8 mV/ns when ph2 fell. The benches' next stage, a transmission gate near mid-rail, turned that into up to 12 mV of static residue error (function row 40.1 dB at ss_1v08_m40c, 55.2 dB at ss_1v08_95c), which the full-scale settling steps could not see.
+     - critical
+     - The outputs and the first-stage outputs are shorted pairwise in phase 1 by 0.3 um NMOS switches (the longer gate has the lower threshold), with the common-mode loop running through phase 1, so phase 2 starts at VCMO. The summing nodes are shorted on phi1e. The benches' next stage has 15 Cu a side, bootstrapped switches and bottom-plate sampling that opens on ph2's fall.
+     - stage bench at every corner (row ``function``); settling bench step pair with residues near plus and minus 0.1 V (project row ``small_settling``) and ``cm_slope_mv_per_ns``
+   * - 15
+     - At ss_1v08_m40c the comparators read the Cx bottom plates, whose common mode dropped 50 mV when phic fired while the threshold taps stayed at 0.6 V, so the thresholds in the stage sat at 0.22 to 0.25 V. The slowest decision ended 4 ps before phi2.
+     - critical
+     - Each comparator samples the input on its own capacitors through switches on the array's bootstrapped gates and holds it from one gate after phi1e. A reference unit swung from VREFP to VREFN sets the threshold, so both gates see the same common mode. Phase 2 waits for the slowest decision at ss_1v08_m40c.
+     - thresholds bench on the whole stage at every corner (project rows ``stage_upper_threshold``, ``stage_lower_threshold`` and ``decision_margin``); clockgen bench (row ``clock_order``)
+   * - 16
+     - The noise bench integrated the phase-2 noise at the OTA output to 10 GHz, with the next stage's own switch noise in it, and the stage had no margin at ss_1v08_95c once that was corrected.
+     - major
+     - The bench reads the next stage's held sample behind its real switches and takes out every per-source entry of the next stage's devices. The input pair is 360 um instead of 600 um and the unit capacitor 60 fF instead of 50 fF.
+     - noise bench at every corner (row ``input_noise``)
+   * - 17
+     - A whole CI run took 98 core-minutes before the layout and the new benches, and a CI machine may have 2 cores and 120 minutes.
+     - major
+     - The whole-stage records run at reltol=2e-3, which moved no held residue by more than a sixth of a 13-bit step over 8 conversions at three corners. No record was shortened.
+     - README records the time per conversion, a whole run's duration and its core-minutes
+   * - 18
+     - The decoder and the array netlists were written by Python generators, against one hand-written subcircuit a block.
+     - minor
+     - Both are hand-written, the decoder's gates as small subcircuits in its own file. The generators and their rebuilt entries are gone.
+     - reading the cells
