@@ -9,8 +9,8 @@ XM1 xn inp tail vss sg13_lv_nmos w=8u l=0.3u ng=4 ; 2.4 um2, 2.5 mV sigma per de
 XM2 xp inn tail vss sg13_lv_nmos w=8u l=0.3u ng=4 ; matches XM1
 
 * REGENERATIVE LATCH
-XM5 latn latp xn vss sg13_lv_nmos w=3u l=0.2u ; 0.2u for lower threshold
-XM6 latp latn xp vss sg13_lv_nmos w=3u l=0.2u ; matches XM5
+XM5 latn latp xn vss sg13_lv_nmos w=6u l=0.3u ng=2 ; 1.8 um2, its offset reaches the input at 1.7 V/V at tt
+XM6 latp latn xp vss sg13_lv_nmos w=6u l=0.3u ng=2 ; matches XM5
 XM7 latn latp vdd vdd sg13_lv_pmos w=2u l=0.13u ; wider gave no faster regeneration at ss cold
 XM8 latp latn vdd vdd sg13_lv_pmos w=2u l=0.13u ; matches XM7
 
