@@ -58,12 +58,12 @@ CK phic vss 5f ; wire estimate
 * Phase 2 starts 0.79 ns after phic at ss cold, where a decision on an input 1 mV from a threshold
 * takes 0.62 ns, so that the plate switches close on a settled decision. The delay acts on the rise of
 * phi2 only, and phase 2 still ends on the clock.
-XW1N p2_w1 phic vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1 ; long gate for delay
-XW1P p2_w1 phic vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 ; long gate for delay
-XW2N p2_w2 p2_w1 vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1 ; long gate for delay
-XW2P p2_w2 p2_w1 vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 ; long gate for delay
-XW3N p2_w3 p2_w2 vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1 ; long gate for delay
-XW3P p2_w3 p2_w2 vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 ; long gate for delay
+XW1N p2_w1 phic vss vss sg13_lv_nmos w=0.5u l=0.32u ng=1 ; long gate for delay
+XW1P p2_w1 phic vdd vdd sg13_lv_pmos w=1u l=0.32u ng=1 ; long gate for delay
+XW2N p2_w2 p2_w1 vss vss sg13_lv_nmos w=0.5u l=0.32u ng=1 ; long gate for delay
+XW2P p2_w2 p2_w1 vdd vdd sg13_lv_pmos w=1u l=0.32u ng=1 ; long gate for delay
+XW3N p2_w3 p2_w2 vss vss sg13_lv_nmos w=0.5u l=0.32u ng=1 ; long gate for delay
+XW3P p2_w3 p2_w2 vdd vdd sg13_lv_pmos w=1u l=0.32u ng=1 ; long gate for delay
 XW4N p2_enable p2_w3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; restores the edge for the phase 2 gate
 XW4P p2_enable p2_w3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; restores the edge for the phase 2 gate
 
@@ -72,12 +72,12 @@ XW4P p2_enable p2_w3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; restores the edge 
 * much as it starts later and keeps its length. Phase 1 gives up that time; it only has to track the
 * input and reset the amplifier. clk_late rises well before the delayed phic at every corner, so
 * phase 2 still starts on the decision wait.
-XL1N clk_l1 clk_buf vss vss sg13_lv_nmos w=0.5u l=0.45u ng=1 ; long gate for delay
-XL1P clk_l1 clk_buf vdd vdd sg13_lv_pmos w=1u l=0.45u ng=1 ; long gate for delay
-XL2N clk_l2 clk_l1 vss vss sg13_lv_nmos w=0.5u l=0.45u ng=1 ; long gate for delay
-XL2P clk_l2 clk_l1 vdd vdd sg13_lv_pmos w=1u l=0.45u ng=1 ; long gate for delay
-XL3N clk_l3 clk_l2 vss vss sg13_lv_nmos w=0.5u l=0.45u ng=1 ; long gate for delay
-XL3P clk_l3 clk_l2 vdd vdd sg13_lv_pmos w=1u l=0.45u ng=1 ; long gate for delay
+XL1N clk_l1 clk_buf vss vss sg13_lv_nmos w=0.5u l=0.52u ng=1 ; long gate for delay
+XL1P clk_l1 clk_buf vdd vdd sg13_lv_pmos w=1u l=0.52u ng=1 ; long gate for delay
+XL2N clk_l2 clk_l1 vss vss sg13_lv_nmos w=0.5u l=0.52u ng=1 ; long gate for delay
+XL2P clk_l2 clk_l1 vdd vdd sg13_lv_pmos w=1u l=0.52u ng=1 ; long gate for delay
+XL3N clk_l3 clk_l2 vss vss sg13_lv_nmos w=0.5u l=0.52u ng=1 ; long gate for delay
+XL3P clk_l3 clk_l2 vdd vdd sg13_lv_pmos w=1u l=0.52u ng=1 ; long gate for delay
 XL4N clk_late clk_l3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; restores the edge for the phase 2 gate
 XL4P clk_late clk_l3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; restores the edge for the phase 2 gate
 
