@@ -55,9 +55,9 @@ XK4P phic phic_pre vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ; 150 fF with the lif
 CK phic vss 5f ; wire estimate
 
 * DECISION WAIT
-* Phase 2 starts 0.79 ns after phic at ss cold, where a decision on an input 1 mV from a threshold
-* takes 0.62 ns, so that the plate switches close on a settled decision. The delay acts on the rise of
-* phi2 only, and phase 2 still ends on the clock.
+* Phase 2 starts 0.85 ns after phic at ss cold, where a decision on an input 3 mV from a threshold
+* takes 0.65 ns, so that the plate switches close on a settled decision. The delay acts on the rise of
+* phi2 only; the end of phase 2 is moved by clk_late below.
 XW1N p2_w1 phic vss vss sg13_lv_nmos w=0.5u l=0.32u ng=1 ; long gate for delay
 XW1P p2_w1 phic vdd vdd sg13_lv_pmos w=1u l=0.32u ng=1 ; long gate for delay
 XW2N p2_w2 p2_w1 vss vss sg13_lv_nmos w=0.5u l=0.32u ng=1 ; long gate for delay

@@ -22,8 +22,11 @@ Each entry is a design failure met while building the stage, with its cause and 
 - Ladder taps on the sampling capacitors would have needed transmission gates near mid-supply, which measured 17 to 40 kohm at ss_1v08_m40c (one-off run). The capacitor ratio needs switches only to vss and to the references.
 - The first hold switches pulled the input units to VREFN with 0.78 V of gate drive and took 400 ps to settle at ss_1v08_m40c, so the comparators fired on moving plates: +78 and -100 mV in the subadc bench (one sample). The input units now go to vss with the full supply on the gate (150 ps), and the reference unit swings on phi1b, before the hold.
 - With the input units at vss the comparator gates start near 0.6 V at ss cold, where the pair barely conducts. A lift unit on each side, driven by phic, raises both gates by about vdd/7.
-- At ss_1v08_m40c the latch regenerates near mid-supply, where neither latch device has gate drive, at about 90 ps per e-fold: 0.55 ns from phic to a logic level for an input 3 mV from a threshold, 0.62 ns at 1 mV. Wider or longer latch devices and a double-tail latch were no faster (one-off runs). Phase 2 therefore starts 0.79 ns after phic at ss cold, and the thresholds bench prints the margin of the slowest decision.
-- The SR latch at the comparator outputs is replaced by inverters. Both outputs stay low until the decision and hold it until phic falls in phase 1, so a DAC plate stays at VCM until its decision arrives instead of starting towards the previous one.
+- At ss_1v08_m40c the latch regenerates near mid-supply, where neither latch device has gate drive, at about 90 ps per e-fold: 0.55 ns from phic to a logic level for an input 3 mV from a threshold with a single output inverter, 0.65 ns with the output buffers below. Wider or longer latch devices and a double-tail latch were no faster (one-off runs). Phase 2 therefore starts 0.85 ns after phic at ss cold, and the thresholds bench prints the margin of the slowest decision.
+- The single-pair comparator first gave a threshold sigma of 18.3 mV (upper) and 14.6 mV (lower) over 20 samples at tt_1v20_27c, 3 sigma -55.8 mV against 50 (subadc bench, seed 1). At the raised common mode the pair gives little gain before the latch: a gate offset on the latch NMOS reaches the input at 1.7 V/V, as much as one on the pair itself, and one on the latch PMOS at 0.4 V/V (tt_1v20_27c, offset sources in the subadc bench). Latch NMOS of 6/0.3 um instead of 3/0.2 um gave 7.8 and 11.0 mV. Larger ones (8/0.4 um) slowed the decision by 70 ps at ss_1v08_m40c and let the losing output rise to 0.6 V before the latch parted. With the output buffers below the same seed gives 12.4 and 12.1 mV, 3 sigma +46.9 and +36.8 mV; the row is met, with little margin on the upper threshold.
+- With a single inverter at each output, dp drove the decoder while its complement drove nothing, and the unequal Miller load on the latch nodes moved both thresholds inwards by 12 mV at tt_1v20_27c (1.8 mV per fF of difference, subadc bench with a dummy load). Three small stages now isolate the latch from the load.
+- The fixed unit opposite the reference unit was first tied straight to VREFN. The lift edge kicks both bottom plates while the comparator decides, and only the driven one moved, which pushed the thresholds out by 7 mV at tt_1v20_27c. The fixed unit now sits on VREFN through a copy of the reference driver held on; 5.5 mV remain in the subadc bench at tt_1v20_27c.
+- The SR latch at the comparator outputs is replaced by buffers. Both outputs stay low until the decision and hold it until phic falls in phase 1, so a DAC plate stays at VCM until its decision arrives instead of starting towards the previous one.
 
 ## Clock generator
 
