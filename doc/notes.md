@@ -33,7 +33,7 @@ Each entry is a design failure met while building the stage, with its cause and 
 - The operating point failed at ss_1v08_m40c. The loop through both phase gates has 18 inversions and acts as a latch while gmin stepping holds CLK near mid-supply. A .nodeset that starts the generator in phase 1 fixes it.
 - phi2b off to phi1 on was 160 ps at ff_1v32_m40c. A long-gate sense inverter added only 8 ps; a three-inverter sense chain gives 193 ps.
 - The comparator hold (phih) must start only after the bootstrapped input gates are down. With its NAND sized like the other gates it started 8.5 ps after the gate reached its source voltage at ff_1v32_m40c. A weaker pull-down gives 41 to 107 ps at the four corners (clockgen bench).
-- Waiting for the decisions shortened phase 2 by 0.7 ns at ss_1v08_m40c, and settling there went from 0.037% to 0.37% (settling bench, with the CMFB node started where the earlier netlist's operating point put it). The phase 2 gate now takes a delayed copy of CLK, so phase 2 ends later by about as much as it starts later (24.19 ns at ss_1v08_m40c against 24.20 ns before) and phase 1 gives up the time.
+- Waiting for the decisions shortened phase 2 by 0.7 ns at ss_1v08_m40c, and settling there went from 0.037% to 0.37% (settling bench, with the CMFB node started where the earlier netlist's operating point put it). The phase 2 gate now takes a delayed copy of CLK, so phase 2 ends later by about as much as it starts later (24.24 ns at ss_1v08_m40c against 24.20 ns before) and phase 1 gives up the time.
 - With the new gates the operating point of the settling bench failed again at ss_1v08_m40c. A .nodeset on the delayed clock and on the phase 2 gate output, beside the one on p1_on, starts the generator in phase 1 at every corner.
 
 ## Switch drives and whole stage
@@ -70,16 +70,17 @@ The stage bench (64 conversions, schematic, noiseless) gives 79.3 dB at tt_1v20_
 Attempts:
 
 1. phi2 (and with it the Cx plate-b switch to VCM) delayed by 0.7 ns behind the comparator clock, four long-gate inverters in the clock generator. SINAD at ss_1v08_m40c stayed at 40.5 dB, settling there rose to 0.31%, and the stage run at ss_1v08_95c stopped with 'timestep too small'. Reverted.
-2. Comparators on their own sampling capacitors, phase 2 started after the slowest decision and ended correspondingly later. The thresholds bench gives -3 to +3 mV at the four corners, and the stage bench gives 40.9 dB at ss_1v08_m40c, 55.5 dB at ss_1v08_95c and 80.1 dB at tt_1v20_27c. Kept, since it removes the threshold error; the SINAD needs the residue path fixed.
+2. Comparators on their own sampling capacitors, phase 2 started after the slowest decision and ended correspondingly later. The thresholds bench gives -3 to +3 mV at the four corners, and the stage bench gives 40.9 dB at ss_1v08_m40c, 55.6 dB at ss_1v08_95c, 80.6 dB at tt_1v20_27c and 75.1 dB at ff_1v32_m40c. Kept, since it removes the threshold error; the SINAD needs the residue path fixed.
 
 ## Settling at ss_1v08_m40c (row settling_error, unmet)
 
-Phase 2 now starts after the slowest comparator decision, and the settling bench at ss_1v08_m40c gives 0.145% against 0.1% (schematic); it gave 0.037% before. The 25 ns phase ends 0.7 mV above the 200 ns phase. The other corners give 0.026% (ss_1v08_95c), 0.046% (tt_1v20_27c) and 0.052% (ff_1v32_m40c). The held sample depends on the output common mode, which is still moving when ph2 falls (design review, finding 14), so any shift of the phase edges moves it. The fix belongs to the amplifier's phase 1 reset.
+Phase 2 now starts after the slowest comparator decision, and the settling bench at ss_1v08_m40c gives 0.117% against 0.1% (schematic); it gave 0.037% before. The 25 ns phase ends 0.6 mV above the 200 ns phase. The other corners give 0.030% (ss_1v08_95c), 0.046% (tt_1v20_27c) and 0.049% (ff_1v32_m40c). The held sample depends on the output common mode, which is still moving when ph2 falls (design review, finding 14), so any shift of the phase edges moves it. The fix belongs to the amplifier's phase 1 reset.
 
 Attempts:
 
 1. Phase 2 started 0.66 ns later than before, with its end unchanged: 0.37% (with the CMFB node started where the earlier netlist's operating point put it; 1.25% where the operating point put it higher, because VCMI then recovers over microseconds).
 2. Phase 2 ended later by the same amount, so it keeps its 24.2 ns: 0.145%.
+3. Comparator output buffers and a 50 ps longer decision wait, phase 2 still 24.2 ns: 0.117%.
 
 ## Planted fault
 
