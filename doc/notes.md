@@ -27,15 +27,18 @@ Each entry is a design failure met while building the stage, with its cause and 
 - Ladder taps on the sampling capacitors would have needed transmission gates near mid-supply, which measured 17 to 40 kohm at ss_1v08_m40c (one-off run). The capacitor ratio needs switches only to vss and to the references.
 - The first hold switches pulled the input units to VREFN with 0.78 V of gate drive and took 400 ps to settle at ss_1v08_m40c, so the comparators fired on moving plates: +78 and -100 mV in the subadc bench (one sample). The input units now go to vss with the full supply on the gate (150 ps), and the reference unit swings on phi1b, before the hold.
 - With the input units at vss the comparator gates start near 0.6 V at ss cold, where the pair barely conducts. A lift unit on each side, driven by phic, raises both gates by about vdd/7.
-- At ss_1v08_m40c the latch regenerates near mid-supply, where neither latch device has gate drive, at about 90 ps per e-fold: 0.55 ns from phic to a logic level for an input 3 mV from a threshold, 0.62 ns at 1 mV. Wider or longer latch devices and a double-tail latch were no faster (one-off runs). Phase 2 therefore starts 0.79 ns after phic at ss cold, and the thresholds bench prints the margin of the slowest decision.
-- The SR latch at the comparator outputs is replaced by inverters. Both outputs stay low until the decision and hold it until phic falls in phase 1, so a DAC plate stays at VCM until its decision arrives instead of starting towards the previous one.
+- At ss_1v08_m40c the latch regenerates near mid-supply, where neither latch device has gate drive, at about 90 ps per e-fold: 0.55 ns from phic to a logic level for an input 3 mV from a threshold with a single output inverter, 0.65 ns with the output buffers below. Wider or longer latch devices and a double-tail latch were no faster (one-off runs). Phase 2 therefore starts 0.85 ns after phic at ss cold, and the thresholds bench prints the margin of the slowest decision.
+- The single-pair comparator first gave a threshold sigma of 18.3 mV (upper) and 14.6 mV (lower) over 20 samples at tt_1v20_27c, 3 sigma -55.8 mV against 50 (subadc bench, seed 1). At the raised common mode the pair gives little gain before the latch: a gate offset on the latch NMOS reaches the input at 1.7 V/V, as much as one on the pair itself, and one on the latch PMOS at 0.4 V/V (tt_1v20_27c, offset sources in the subadc bench). Latch NMOS of 6/0.3 um instead of 3/0.2 um gave 7.8 and 11.0 mV. Larger ones (8/0.4 um) slowed the decision by 70 ps at ss_1v08_m40c and let the losing output rise to 0.6 V before the latch parted. With the output buffers below the same seed gives 12.4 and 12.1 mV, 3 sigma +46.9 and +36.8 mV; the row is met, with little margin on the upper threshold.
+- With a single inverter at each output, dp drove the decoder while its complement drove nothing, and the unequal Miller load on the latch nodes moved both thresholds inwards by 12 mV at tt_1v20_27c (1.8 mV per fF of difference, subadc bench with a dummy load). Three small stages now isolate the latch from the load.
+- The fixed unit opposite the reference unit was first tied straight to VREFN. The lift edge kicks both bottom plates while the comparator decides, and only the driven one moved, which pushed the thresholds out by 7 mV at tt_1v20_27c. The fixed unit now sits on VREFN through a copy of the reference driver held on; 5.5 mV remain in the subadc bench at tt_1v20_27c.
+- The SR latch at the comparator outputs is replaced by buffers. Both outputs stay low until the decision and hold it until phic falls in phase 1, so a DAC plate stays at VCM until its decision arrives instead of starting towards the previous one.
 
 ## Clock generator
 
 - The operating point failed at ss_1v08_m40c. The loop through both phase gates has 18 inversions and acts as a latch while gmin stepping holds CLK near mid-supply. A .nodeset that starts the generator in phase 1 fixes it.
 - phi2b off to phi1 on was 160 ps at ff_1v32_m40c. A long-gate sense inverter added only 8 ps; a three-inverter sense chain gives 193 ps.
 - The comparator hold (phih) must start only after the bootstrapped input gates are down. With its NAND sized like the other gates it started 8.5 ps after the gate reached its source voltage at ff_1v32_m40c. A weaker pull-down gives 41 to 107 ps at the four corners (clockgen bench).
-- Waiting for the decisions shortened phase 2 by 0.7 ns at ss_1v08_m40c, and settling there went from 0.037% to 0.37% (settling bench, with the CMFB node started where the earlier netlist's operating point put it). The phase 2 gate now takes a delayed copy of CLK, so phase 2 ends later by about as much as it starts later (24.19 ns at ss_1v08_m40c against 24.20 ns before) and phase 1 gives up the time.
+- Waiting for the decisions shortened phase 2 by 0.7 ns at ss_1v08_m40c, and settling there went from 0.037% to 0.37% (settling bench, with the CMFB node started where the earlier netlist's operating point put it). The phase 2 gate now takes a delayed copy of CLK, so phase 2 ends later by about as much as it starts later (24.24 ns at ss_1v08_m40c against 24.20 ns before) and phase 1 gives up the time.
 - With the new gates the operating point of the settling bench failed again at ss_1v08_m40c. A .nodeset on the delayed clock and on the phase 2 gate output, beside the one on p1_on, starts the generator in phase 1 at every corner.
 
 ## Switch drives and whole stage
@@ -151,16 +154,17 @@ With phase 2 starting at VCMO, the summing nodes reset on phi1e and the next sta
 Attempts:
 
 1. phi2 (and with it the Cx plate-b switch to VCM) delayed by 0.7 ns behind the comparator clock, four long-gate inverters in the clock generator. SINAD at ss_1v08_m40c stayed at 40.5 dB, settling there rose to 0.31%, and the stage run at ss_1v08_95c stopped with 'timestep too small'. Reverted.
-2. Comparators on their own sampling capacitors, phase 2 started after the slowest decision and ended correspondingly later. The thresholds bench gives -3 to +3 mV at the four corners, and the stage bench gives 40.9 dB at ss_1v08_m40c, 55.5 dB at ss_1v08_95c and 80.1 dB at tt_1v20_27c. Kept, since it removes the threshold error; the SINAD needs the residue path fixed.
+2. Comparators on their own sampling capacitors, phase 2 started after the slowest decision and ended correspondingly later. The thresholds bench gives -3 to +3 mV at the four corners, and the stage bench gives 40.9 dB at ss_1v08_m40c, 55.6 dB at ss_1v08_95c, 80.6 dB at tt_1v20_27c and 75.1 dB at ff_1v32_m40c. Kept, since it removes the threshold error; the SINAD needs the residue path fixed.
 
 ## Settling at ss_1v08_m40c (row settling_error, unmet)
 
-Phase 2 now starts after the slowest comparator decision, and the settling bench at ss_1v08_m40c gives 0.145% against 0.1% (schematic); it gave 0.037% before. The 25 ns phase ends 0.7 mV above the 200 ns phase. The other corners give 0.026% (ss_1v08_95c), 0.046% (tt_1v20_27c) and 0.052% (ff_1v32_m40c). The held sample depends on the output common mode, which is still moving when ph2 falls (design review, finding 14), so any shift of the phase edges moves it. The fix belongs to the amplifier's phase 1 reset.
+Phase 2 now starts after the slowest comparator decision, and the settling bench at ss_1v08_m40c gives 0.117% against 0.1% (schematic); it gave 0.037% before. The 25 ns phase ends 0.6 mV above the 200 ns phase. The other corners give 0.030% (ss_1v08_95c), 0.046% (tt_1v20_27c) and 0.049% (ff_1v32_m40c). The held sample depends on the output common mode, which is still moving when ph2 falls (design review, finding 14), so any shift of the phase edges moves it. The fix belongs to the amplifier's phase 1 reset.
 
 Attempts:
 
 1. Phase 2 started 0.66 ns later than before, with its end unchanged: 0.37% (with the CMFB node started where the earlier netlist's operating point put it; 1.25% where the operating point put it higher, because VCMI then recovers over microseconds).
 2. Phase 2 ended later by the same amount, so it keeps its 24.2 ns: 0.145%.
+3. Comparator output buffers and a 50 ps longer decision wait, phase 2 still 24.2 ns: 0.117%.
 
 ## Planted fault
 
