@@ -9,12 +9,13 @@ RCLK clk_src clk 50
 XDUT clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phih phic vdd vss clockgen
 
 * SWITCH AND GATE LOADS
-CL1 phi1 0 300f
-CL1B phi1b 0 200f
-CL1E phi1e 0 150f
+* phi1 carries the OTA's 0.3 um reset switches (about 0.2 pF of gate) on top of the switch drives.
+CL1 phi1 0 500f
+CL1B phi1b 0 240f
+CL1E phi1e 0 170f
 CL1EB phi1eb 0 100f
-CL2 phi2 0 400f
-CL2B phi2b 0 300f
+CL2 phi2 0 445f
+CL2B phi2b 0 345f
 CL2E phi2e 0 100f
 CLH phih 0 40f
 CLC phic 0 150f

@@ -57,6 +57,7 @@ let lowest = 0
 let highest = 0
 
 * BISECTION
+* Nine steps over 200 mV leave 0.4 mV, far inside the 50 mV row.
 * Each step runs three cycles and reads the third decision from 10 ns after phic rises.
 * Old plots are destroyed and the output levels preset to impossible values before each
 * step, to keep a transient that never started from reusing the previous result.
@@ -69,7 +70,7 @@ while side < 2
     let high = -0.05
   end
   let step = 0
-  while step < 12
+  while step < 9
     let middle = (low + high) / 2
     alterparam vdiff = $&middle
     reset
