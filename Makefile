@@ -34,13 +34,13 @@ picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/array.gds doc/array.png
 
 # SIMULATION
-typ: rtl
+typ: rtl layout
 	signoff sim $(CONFIG) stage_typ --corner tt_1v20_27c
 
-corners: rtl
+corners: rtl layout
 	signoff sim $(CONFIG) stage_typ --corner $(CORNER)
 
-mc: rtl
+mc: rtl layout
 	signoff sim $(CONFIG) subadc --corner tt_1v20_27c --samples 20 --seed $(SEED)
 	signoff sim $(CONFIG) capacitors --corner tt_1v20_27c --samples 20 --seed $(SEED)
 	signoff sim $(CONFIG) offset --corner tt_1v20_27c --samples 8 --seed $(SEED)

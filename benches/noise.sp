@@ -34,6 +34,12 @@ write noise_phi2.raw
 * 1 MHz with the clamp on. Its .noise does not converge with bandwidth, because the PSP gate
 * resistance of the 600 um pair adds a floor above 1 GHz that the frozen charge never sees.
 alter vservo dc = 0
+alter vhold_ginp dc = $phase1_ginp
+alter vhold_ginn dc = $phase1_ginn
+alter lginp_ac = 1e15
+alter lginn_ac = 1e15
+alter rginp_ac = 1e9
+alter rginn_ac = 1e9
 alter rmp_ac = 1e15
 alter rmn_ac = 1e15
 alter vclock_ac dc = 0

@@ -1,14 +1,15 @@
 * PHI2 OPERATING POINT FROM A TRANSIENT
 * The stage runs eight periods with an idle input and fixed bits. At the end of the last phi2
 * the values that the small-signal network holds are read, with the tail current and input
-* common mode to compare against its own operating point.
+* common mode to compare against its own operating point, and late in the phi1 before it the
+* input switches' bootstrapped gates, for a bench that moves the network to phi1.
 .include benches/idle_inputs.spi
 .param thigh=25n tlow=25n tramp=1n powered=1
 
 .option method=gear reltol=1e-4
 .save v(outp) v(outn) v(xstage.mp) v(xstage.mn) v(xstage.cmfb) v(xstage.gcm) v(gnextp) v(gnextn)
 .save @n.xstage.xota.xmtail.nsg13_lv_pmos[ids] v(mp_ac) v(mn_ac) i(vtail_ac) v(otap_ac) v(otan_ac) v(cmfb_ac)
-.save v(outp_ac) v(outn_ac) i(vinjp) i(vinjn)
+.save v(outp_ac) v(outn_ac) i(vinjp) i(vinjn) v(xstage.ginp) v(xstage.ginn)
 
 .control
 tran 1n 400n
@@ -21,6 +22,10 @@ meas tran gcm find v(xstage.gcm) at=399n
 meas tran gnextp find v(gnextp) at=399n
 meas tran gnextn find v(gnextn) at=399n
 meas tran tail find @n.xstage.xota.xmtail.nsg13_lv_pmos[ids] at=399n
+meas tran ginp find v(xstage.ginp) at=370n
+meas tran ginn find v(xstage.ginn) at=370n
+set phase1_ginp = "$&ginp"
+set phase1_ginn = "$&ginn"
 echo "operating-point transient $&mp $&mn $&tail"
 let mcm = (mp + mn) / 2
 let od = outp - outn

@@ -50,8 +50,10 @@ Xnext_ac outp_ac outn_ac ph2_ac nextp_ac nextn_ac sump_ac sumn_ac gnextp_ac gnex
 * outputs land where the transient left them; held at fixed values, the open loop at DC would rail them.
 * The CMFB trim is limited to 0.3 V about the transient's value, because beyond it a second operating
 * point exists with the bias collapsed. The trim is off (servo_gain 0) during the transient and set to
-* 10 for the operating point. A bench
-* that moves the network to phi1, where M has the clamp, releases M by raising Rmp_ac and Rmn_ac.
+* 10 for the operating point. A bench that moves the network to phi1, where M has the clamp, releases
+* M by raising Rmp_ac and Rmn_ac. It also ties the input switches' bootstrapped gates, which float in
+* phi1, to their phase-1 values through 1 Gohm (Rginp_ac and Rginn_ac). Without that path the phase-1
+* operating point failed at ss_1v08_m40c; through 1 ohm it failed at ff_1v32_m40c.
 Vtarget_mcm target_mcm 0 0.3
 Vtarget_od target_od 0 0
 Vtarget_ocm target_ocm 0 0.6
@@ -72,3 +74,9 @@ Lgnextp_ac gnextp_ac hold_gnextp 1u
 Vhold_gnextp hold_gnextp 0 {vdd}
 Lgnextn_ac gnextn_ac hold_gnextn 1u
 Vhold_gnextn hold_gnextn 0 {vdd}
+Lginp_ac ginp_ac release_ginp 1u
+Rginp_ac release_ginp hold_ginp 1e15
+Vhold_ginp hold_ginp 0 0
+Lginn_ac ginn_ac release_ginn 1u
+Rginn_ac release_ginn hold_ginn 1e15
+Vhold_ginn hold_ginn 0 0

@@ -166,6 +166,26 @@ Attempts:
 2. Phase 2 ended later by the same amount, so it keeps its 24.2 ns: 0.145%.
 3. Comparator output buffers and a 50 ps longer decision wait, phase 2 still 24.2 ns: 0.117%.
 
+## Crossings
+
+`make crossings` runs each block's shortest bench at the corners that the signoff corners keep apart, with the array extracted and the rest schematic: ss_1v08_m40c, ff_1v08_95c (fast and hot at the low supply, best-case passives), ss_1v08_95c_bcs (slow transistors with best-case passives) and ff_1v32_m40c_wcs (fast transistors with worst-case passives). The corners are in benches/crossings.toml. The sub-ADC and capacitor rows ran with 20 mismatch samples (seed 1) at each of them.
+
+| bench: figure | ss_1v08_m40c | ff_1v08_95c | ss_1v08_95c_bcs | ff_1v32_m40c_wcs |
+|---|---|---|---|---|
+| clockgen: order margin, ps | 109.6 | 70.5 | 113.3 | 39.8 |
+| thresholds: upper / lower error, mV | +3 / -3 | +3 / -3 | +3 / -3 | +3 / -3 |
+| thresholds: decision margin, ps | 149.8 | 284.1 | 299.8 | 182.3 |
+| subadc: threshold sigma upper / lower, mV | 8.6 / 8.8 | 18.8 / 17.1 | 11.5 / 10.9 | 17.2 / 17.1 |
+| capacitors: sigma of delta / DAC to dither / Cx to DAC, % | 0.020 / 0.059 / 0.031 | 0.020 / 0.058 / 0.031 | 0.020 / 0.059 / 0.031 | 0.020 / 0.059 / 0.031 |
+| ota: DC gain, dB | 72.1 | **58.0** | 65.5 | 75.4 |
+| loop: phase margin / common-mode margin, deg | 98.2 / 58.9 | 77.7 / 54.8 | 81.8 / 48.7 | 91.3 / 64.3 |
+| noise: input-referred, uVrms | (see below) | **206.1** | 196.8 | 150.4 |
+| settling: full-scale / small error, % | 0.0055 / 0.0041 | 0.0047 / 0.0024 | 0.0027 / 0.0049 | 0.0031 / 0.0014 |
+| startup: time, ns | 399.1 | 149.1 | 199.1 | 99.1 |
+
+- The noise bench's phase-1 operating point failed at ss_1v08_m40c: the input switches' bootstrapped gates float in phi1, as the VCM switch's gate does in phi2, and with the comparators' own switches on them gmin, source stepping and the transient start all failed. The bench now holds them at their values late in the stage's phase 1 for that analysis (139.4 uVrms at ss_1v08_m40c).
+- Three figures miss their limits where fast transistors meet the low supply or high temperature, and stand in signoff/pending. The OTA's DC gain is 58.0 dB at ff_1v08_95c against 60, and the noise there is 206.1 uVrms against 200; neither cause has been analysed yet. The comparators' threshold spread grows from 12 mV at tt_1v20_27c to 17 to 19 mV sigma with fast transistors, so 3 sigma reaches 63.6 mV (upper, ff_1v08_95c) and -62.5 mV (lower, ff_1v32_m40c_wcs) against the 50 mV budget; the locked rows draw mismatch at tt_1v20_27c only, where they are met. The plan's redundancy allows 90 mV before the residue with full dither leaves the backend's range, so these thresholds take most of the margin kept for the OTA offset.
+
 ## Planted fault
 
 - The first run of the planted fault late_handover did not fail the clock order row although the hand-over lead went to -84 to -203 ps. The clock bench built its list of margins with ngspice's compose, which reads '82.7 -84.5' as a subtraction and so hid every negative margin. The bench now fills its vectors element by element, and the fault fails the row (-128 ps at tt_1v20_27c).
