@@ -9,6 +9,19 @@
 * What the next stage keeps is the voltage across its capacitors; this source only reads it.
 Bheld_ac held_ac 0 v = v(nextp_ac) - v(sump_ac) - v(nextn_ac) + v(sumn_ac)
 
+* PHASE-1 GATE HOLD
+* The input switches' bootstrapped gates float in phi1. For the sampling phase below they are tied to
+* their values late in the stage's phase 1 through 1 Gohm; without that path the phase-1 operating
+* point failed at ss_1v08_m40c, and through 1 ohm it failed at ff_1v32_m40c. In the amplification
+* phase the path is open (1e15 ohm). It stays out of the network the OTA and loop benches share,
+* where the same open path made the operating point fail at ff_1v08_95c.
+Lginp_ac ginp_ac release_ginp 1u
+Rginp_ac release_ginp hold_ginp 1e15
+Vhold_ginp hold_ginp 0 0
+Lginn_ac ginn_ac release_ginn 1u
+Rginn_ac release_ginn hold_ginn 1e15
+Vhold_ginn hold_ginn 0 0
+
 * UNIT PROBE
 * One unit capacitor as the array's schematic draws it, measured by AC at the end of the run. The
 * array's own instances are renumbered in its extracted view, so none of them can be named here.

@@ -44,6 +44,13 @@ alter lcmfb_ac = 1e15
 alter lgcm_ac = 1e15
 alter lgnextp_ac = 1e15
 alter lgnextn_ac = 1e15
+* The held operating point is solved with the transient's stage unpowered and 1 Gohm instead of
+* 1 Tohm from every node to ground. Powered, that stage sits at DC in phase 1 with floating plates and
+* bootstrapped gates, and small changes to its cells made the point fail at one corner or another.
+* The network has its own supply (phi2_network.spi); the stage shares only the references with it.
+* 1 Gohm adds under 1 uV to the noise integrated from 1 kHz.
+option rshunt=1e9
+alter @vdd[pwl] = [ 0 0 1e-9 0 ]
 op
 let held_tail = i(vtail_ac)
 let held_mp = v(mp_ac)

@@ -4,14 +4,17 @@
 * current source, both silent unless a bench gives them an AC value. M, the CMFB node and the
 * bootstrapped gates of the VCM switches and of the next stage's input switches have no DC path in
 * phi2; they hang on inductors from sources that a bench sets to the values of a transient.
+* The network has a supply of its own, so that the held operating point below can be solved with the
+* transient's stage unpowered.
+Vdd_ac vdd_ac 0 {vdd}
 Vclock_ac clk_ac 0 {vdd}
 .nodeset v(xclock_ac.p1_on)=0
-Xclock_ac clk_ac phi1_ac phi1b_ac phi1e_ac phi1eb_ac phi2_ac phi2b_ac ph2_ac phih_ac phic_ac vdd 0 clockgen
-Ibias_ac vdd ibias_ac 20u
-Xbias_ac ibias_ac vcmo_ac vcmi_ac vbp_ac vbn_ac vcasn_ac vcasp_ac vdd 0 bias
-Vtail_ac vdd vddtail_ac 0
+Xclock_ac clk_ac phi1_ac phi1b_ac phi1e_ac phi1eb_ac phi2_ac phi2b_ac ph2_ac phih_ac phic_ac vdd_ac 0 clockgen
+Ibias_ac vdd_ac ibias_ac 20u
+Xbias_ac ibias_ac vcmo_ac vcmi_ac vbp_ac vbn_ac vcasn_ac vcasp_ac vdd_ac 0 bias
+Vtail_ac vdd_ac vddtail_ac 0
 Xota_ac mn_ac mp_ac otap_ac otan_ac outp_ac outn_ac cmfb_ac vcmo_ac vcmi_ac vbp_ac vbn_ac vcasn_ac vcasp_ac
-+ phi1_ac phi1b_ac phi1e_ac phi2_ac phi2b_ac vddtail_ac vdd 0 ota
++ phi1_ac phi1b_ac phi1e_ac phi2_ac phi2b_ac vddtail_ac vdd_ac 0 ota
 
 * LOOP INJECTION
 Vinjp outp_ac otap_ac dc 0 ac 0
@@ -25,18 +28,18 @@ Imn_ac 0 mn_ac dc 0 ac 0
 
 * SWITCH DRIVES
 * Decisions idle, s = 1, dither 1 0 1: in phi2 the dither plates sit on the references.
-Xdecoder_ac 0 0 vdd vdd 0 vdd phi1e_ac phi1eb_ac phi2_ac
+Xdecoder_ac 0 0 vdd_ac vdd_ac 0 vdd_ac phi1e_ac phi1eb_ac phi2_ac
 + dacp_hi_ac dacp_hib_ac dacp_lo_ac dacp_lob_ac dacp_cm_ac dacp_cmb_ac dacm_hi_ac dacm_hib_ac dacm_lo_ac dacm_lob_ac dacm_cm_ac dacm_cmb_ac
 + dith1_hi_ac dith1_hib_ac dith1_lo_ac dith1_lob_ac dith2_hi_ac dith2_hib_ac dith2_lo_ac dith2_lob_ac dith3_hi_ac dith3_hib_ac dith3_lo_ac dith3_lob_ac
-+ vdd 0 decoder
-Xboostp_ac vcm ginp_ac phi1_ac phi1b_ac vdd 0 bootstrap
-Xboostn_ac vcm ginn_ac phi1_ac phi1b_ac vdd 0 bootstrap
-Xboostcm_ac vcm gcm_ac phi2_ac phi2b_ac vdd 0 bootstrap
++ vdd_ac 0 decoder
+Xboostp_ac vcm ginp_ac phi1_ac phi1b_ac vdd_ac 0 bootstrap
+Xboostn_ac vcm ginn_ac phi1_ac phi1b_ac vdd_ac 0 bootstrap
+Xboostcm_ac vcm gcm_ac phi2_ac phi2b_ac vdd_ac 0 bootstrap
 Xarray_ac mp_ac mn_ac outp_ac outn_ac vcm vcm vcm vcmi_ac vrefp vrefn phi1e_ac ginp_ac ginn_ac gcm_ac gcm_ac
 + dacp_hi_ac dacp_hib_ac dacp_lo_ac dacp_lob_ac dacp_cm_ac dacp_cmb_ac dacm_hi_ac dacm_hib_ac dacm_lo_ac dacm_lob_ac dacm_cm_ac dacm_cmb_ac
 + dith1_hi_ac dith1_hib_ac dith1_lo_ac dith1_lob_ac phi1_ac phi1b_ac dith2_hi_ac dith2_hib_ac dith2_lo_ac dith2_lob_ac phi1_ac phi1b_ac
-+ dith3_hi_ac dith3_hib_ac dith3_lo_ac dith3_lob_ac phi1_ac phi1b_ac cxbp_ac cxbn_ac vdd 0 array
-Xsubadc_ac vcm vcm ginp_ac ginn_ac vrefp vrefn phi1b_ac phi1eb_ac phih_ac phic_ac dp_ac dm_ac vdd 0 subadc
++ dith3_hi_ac dith3_hib_ac dith3_lo_ac dith3_lob_ac phi1_ac phi1b_ac cxbp_ac cxbn_ac vdd_ac 0 array
+Xsubadc_ac vcm vcm ginp_ac ginn_ac vrefp vrefn phi1b_ac phi1eb_ac phih_ac phic_ac dp_ac dm_ac vdd_ac 0 subadc
 
 * NEXT STAGE INPUT
 Xnext_ac outp_ac outn_ac ph2_ac nextp_ac nextn_ac sump_ac sumn_ac gnextp_ac gnextn_ac cmi_next vlogic 0 next_stage
@@ -51,9 +54,7 @@ Xnext_ac outp_ac outn_ac ph2_ac nextp_ac nextn_ac sump_ac sumn_ac gnextp_ac gnex
 * The CMFB trim is limited to 0.3 V about the transient's value, because beyond it a second operating
 * point exists with the bias collapsed. The trim is off (servo_gain 0) during the transient and set to
 * 10 for the operating point. A bench that moves the network to phi1, where M has the clamp, releases
-* M by raising Rmp_ac and Rmn_ac. It also ties the input switches' bootstrapped gates, which float in
-* phi1, to their phase-1 values through 1 Gohm (Rginp_ac and Rginn_ac). Without that path the phase-1
-* operating point failed at ss_1v08_m40c; through 1 ohm it failed at ff_1v32_m40c.
+* M by raising Rmp_ac and Rmn_ac.
 Vtarget_mcm target_mcm 0 0.3
 Vtarget_od target_od 0 0
 Vtarget_ocm target_ocm 0 0.6
@@ -74,9 +75,3 @@ Lgnextp_ac gnextp_ac hold_gnextp 1u
 Vhold_gnextp hold_gnextp 0 {vdd}
 Lgnextn_ac gnextn_ac hold_gnextn 1u
 Vhold_gnextn hold_gnextn 0 {vdd}
-Lginp_ac ginp_ac release_ginp 1u
-Rginp_ac release_ginp hold_ginp 1e15
-Vhold_ginp hold_ginp 0 0
-Lginn_ac ginn_ac release_ginn 1u
-Rginn_ac release_ginn hold_ginn 1e15
-Vhold_ginn hold_ginn 0 0

@@ -39,8 +39,9 @@ XB2P phi1b p1b_pre vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; 200 fF in 150 ps at
 
 * COMPARATOR HOLD AND CLOCK
 * The hold phase starts once phi1b has turned the input switches off and ends on p1_a, two gates
-* before phi1 can turn them on again. The comparators fire two gates into the hold phase, once their
-* bottom plates have settled on vss.
+* before phi1 can turn them on again. The comparators fire four gates into the hold phase, once their
+* bottom plates have settled on vss: with two gates they began to decide while the plates were
+* still moving apart, which moved both thresholds outwards by 5.7 mV at tt_1v20_27c.
 XK1N1 holdb phi1b k_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 ; weak, delays the hold until the bootstrapped gates are down
 XK1N2 k_stack p1_a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; matches XK1N1
 XK1P1 holdb phi1b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; light load on phi1b
@@ -48,16 +49,20 @@ XK1P2 holdb p1_a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; fast rise ends the hol
 XK2N phih holdb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; 40 fF of hold switches in 100 ps at ss cold
 XK2P phih holdb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; 40 fF of hold switches in 100 ps at ss cold
 CKH phih vss 5f ; wire estimate
-XK3N phic_pre phih vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; fanout 3
-XK3P phic_pre phih vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; fanout 3
+XK5N hold_d1 phih vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; delay, light load on phih
+XK5P hold_d1 phih vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; delay, light load on phih
+XK6N hold_d2 hold_d1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; delay, fanout 3
+XK6P hold_d2 hold_d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; delay, fanout 3
+XK3N phic_pre hold_d2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; fanout 3
+XK3P phic_pre hold_d2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; fanout 3
 XK4N phic phic_pre vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ; 150 fF with the lift units in 150 ps at ss cold
 XK4P phic phic_pre vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ; 150 fF with the lift units in 150 ps at ss cold
 CK phic vss 5f ; wire estimate
 
 * DECISION WAIT
-* Phase 2 starts 0.85 ns after phic at ss cold, where a decision on an input 3 mV from a threshold
-* takes 0.65 ns, so that the plate switches close on a settled decision. The delay acts on the rise of
-* phi2 only; the end of phase 2 is moved by clk_late below.
+* Phase 2 starts 0.85 ns after phic at ss cold, where the slowest decision of the thresholds bench's
+* staircase ends 69 ps before phi2 rises, so that the plate switches close on a settled decision. The
+* delay acts on the rise of phi2 only; the end of phase 2 is moved by clk_late below.
 XW1N p2_w1 phic vss vss sg13_lv_nmos w=0.5u l=0.32u ng=1 ; long gate for delay
 XW1P p2_w1 phic vdd vdd sg13_lv_pmos w=1u l=0.32u ng=1 ; long gate for delay
 XW2N p2_w2 p2_w1 vss vss sg13_lv_nmos w=0.5u l=0.32u ng=1 ; long gate for delay

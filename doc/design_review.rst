@@ -85,7 +85,7 @@ The plan went through two reviews that worked from the specification and the pla
    * - 15
      - At ss_1v08_m40c the comparators read the Cx bottom plates, whose common mode dropped 50 mV when phic fired while the threshold taps stayed at 0.6 V, so the thresholds in the stage sat at 0.22 to 0.25 V. The slowest decision ended 4 ps before phi2.
      - critical
-     - Each comparator samples the input on its own capacitors through switches on the array's bootstrapped gates and holds it from one gate after phi1e. A reference unit swung from VREFP to VREFN sets the threshold, so both gates see the same common mode. Phase 2 waits for the slowest decision at ss_1v08_m40c.
+     - Each comparator samples the input on its own capacitors through switches on the array's bootstrapped gates and holds it from one gate after phi1e. A reference unit swung from VREFP to VREFN sets the threshold, so both gates see the same common mode. The comparators fire four gates into the hold, once their plates have settled on vss. Phase 2 waits for the slowest decision at ss_1v08_m40c.
      - thresholds bench on the whole stage at every corner (project rows ``stage_upper_threshold``, ``stage_lower_threshold`` and ``decision_margin``); clockgen bench (row ``clock_order``)
    * - 16
      - The noise bench integrated the phase-2 noise at the OTA output to 10 GHz, with the next stage's own switch noise in it, and the stage had no margin at ss_1v08_95c once that was corrected.

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a design failure met while building the stage, with its cause and the fix. Figures come from schematic simulations in ngspice at the corner named.
+Each entry is a design failure met while building the stage, with its cause and the fix. Figures come from ngspice at the corner named. Up to the section Array layout they come from the schematic with wire estimates; from there on the stage benches draw the array extracted from its layout and the rest of the stage as schematic, as signoff/bazmdac.toml does.
 
 ## OTA and bias
 
@@ -31,6 +31,9 @@ Each entry is a design failure met while building the stage, with its cause and 
 - The single-pair comparator first gave a threshold sigma of 18.3 mV (upper) and 14.6 mV (lower) over 20 samples at tt_1v20_27c, 3 sigma -55.8 mV against 50 (subadc bench, seed 1). At the raised common mode the pair gives little gain before the latch: a gate offset on the latch NMOS reaches the input at 1.7 V/V, as much as one on the pair itself, and one on the latch PMOS at 0.4 V/V (tt_1v20_27c, offset sources in the subadc bench). Latch NMOS of 6/0.3 um instead of 3/0.2 um gave 7.8 and 11.0 mV. Larger ones (8/0.4 um) slowed the decision by 70 ps at ss_1v08_m40c and let the losing output rise to 0.6 V before the latch parted. With the output buffers below the same seed gives 12.4 and 12.1 mV, 3 sigma +46.9 and +36.8 mV; the row is met, with little margin on the upper threshold.
 - With a single inverter at each output, dp drove the decoder while its complement drove nothing, and the unequal Miller load on the latch nodes moved both thresholds inwards by 12 mV at tt_1v20_27c (1.8 mV per fF of difference, subadc bench with a dummy load). Three small stages now isolate the latch from the load.
 - The fixed unit opposite the reference unit was first tied straight to VREFN. The lift edge kicks both bottom plates while the comparator decides, and only the driven one moved, which pushed the thresholds out by 7 mV at tt_1v20_27c. The fixed unit now sits on VREFN through a copy of the reference driver held on; 5.5 mV remain in the subadc bench at tt_1v20_27c.
+- The 5.7 mV that remained outside plus and minus Vref/4 (subadc bench, tt_1v20_27c, no mismatch) did not move with equal output loads, with the comparator's inputs and outputs swapped, with ideal input switches, with an ideal reference drive (4.5 mV), without the lift units (6.4 mV), with reltol=1e-6 or with a 10 ps step, and no decision depended on the one before (one-off runs). The comparators fired two gates into the hold, when the bottom plates were still 27 mV above vss and had been 30 mV apart 50 ps earlier, having started from the two different input voltages. The comparators now fire four gates into the hold: 1.4 mV at tt_1v20_27c, 0.6 mV at ss_1v08_m40c and 1.8 mV at ff_1v32_m40c. The thresholds bench's decision margin at ss_1v08_m40c fell from 149.8 to 68.5 ps; its cause was not looked into.
+- In the CI run after the clock bench got its heavier loads, lower_threshold came out at -50.3 mV against 50 (worst of mean and 3 sigma; mean -9.8 mV, sigma 13.5 mV over 20 samples from seed 1, tt_1v20_27c), with the 5.7 mV above in the mean. With the four gates of hold the same bench gives a sigma of 11.9 mV (upper) and 11.8 mV (lower) and a worst of 38.4 and 38.8 mV (the clock generator's new devices change which random values the comparators draw, so the samples are not the same ones).
+- The lift units carry no signal, so a gate offset reaches the input at (6 Cu + parasitics) / 4 Cu, about 1.64 V/V. Three input units a side taken to vss in the hold and the fourth to vdd, through a PMOS on the complement of phih, give the gates the same starting level without them, at about 1.4 V/V: 8.3 and 9.8 mV sigma over 20 samples at tt_1v20_27c, and 10.2 to 12.1 mV with fast transistors at the crossings, against 17 to 19 mV with the lift units. It was not kept: with it the held operating point of the OTA, loop and noise benches failed at two to four of the four corners, and the bench could not be made to converge at every corner within the time given to it (see Benches). It is the first change to take up again.
 - The SR latch at the comparator outputs is replaced by buffers. Both outputs stay low until the decision and hold it until phic falls in phase 1, so a DAC plate stays at VCM until its decision arrives instead of starting towards the previous one.
 
 ## Clock generator
@@ -52,6 +55,8 @@ Each entry is a design failure met while building the stage, with its cause and 
 
 - The whole-stage records (stage and stage_typ) run gear at reltol=2e-3 instead of 1e-3. Over 8 conversions after 4 of warm-up (schematic array, tt_1v20_27c, ss_1v08_95c and ss_1v08_m40c), no held residue moved by more than 0.025 mV, a sixth of the 13-bit step of 0.146 mV, and the CPU time fell by 19 to 25% (58 against 72 s at ss_1v08_m40c).
 - A longer print step (tran 5n, which also lifts the largest time step) moved the residues by up to 0.11 mV and saved under 2%. abstol=1e-10 with vntol=1e-5 moved them by 3 uV and saved nothing, and maxord=2 changed nothing. None of them was kept. reltol=2e-3 with tran 5n moved a residue by 0.154 mV, more than one step.
+
+- The subadc bench runs the clock generator and the input bootstraps with the comparators, so that the plates and clocks are the stage's; a sample takes about 75 s of one core at tt_1v20_27c (20 samples in 4 minutes on six cores). Its bisection takes nine steps a threshold, which leaves 0.4 mV of its 200 mV span, instead of twelve.
 
 ## Array layout
 
@@ -124,6 +129,8 @@ The other benches that hold the array ran once on the extracted view at tt_1v20_
 - The noise bench integrated the phase-2 noise at the OTA output up to 10 GHz. It now reads the next stage's held sample behind its real switches and takes out every per-source entry of the next stage's own devices, which is that stage's kT/C (41 uV input-referred at ss_1v08_m40c).
 - At 1 kHz about half of the held sample's noise density is the gate-current shot noise of the input pair (entries igs and igd) integrating on M, which floats in .noise. In the stage M is reset every cycle, so this part is overstated; it is kept in the figure (up to 70 uV input-referred from 1 kHz to 100 kHz at ff_1v32_m40c).
 
+- With the comparators on rail-switched units (Comparator and sub-ADC) the held operating point of the small-signal benches failed: the OTA and loop benches at tt_1v20_27c and ff_1v32_m40c, and the noise bench at all four corners. That point solves the transient's copy of the stage too, at DC in phase 1 with floating plates and bootstrapped gates. Swapping the old and new cells one at a time at tt_1v20_27c showed the new sub-ADC in that copy as the cause; nodesets on the new plates and the network's sub-ADC copy replaced by its gate load did not help. 1 Gohm in place of 1 Tohm from every node for that point converged at tt_1v20_27c and ss_1v08_95c but not at ss_1v08_m40c, and at ff_1v32_m40c the transient's own operating point failed as well. With the lift units back and the four gates of hold, the held point still failed at ss_1v08_m40c and ff_1v32_m40c with 1 Gohm. The held point is now solved with the transient's stage unpowered (the network has a supply of its own, and the stage's supply is set to 0 after the transient) and with 1 Gohm from every node. Unpowered with 1 Tohm it still failed at tt_1v20_27c (OTA and loop benches) and ff_1v32_m40c (noise bench); with both, those three converged (one-off runs).
+
 - The noise bench's phase-1 AC finds no operating point at ss_1v08_95c on the schematic array, with or without the wire estimates and with the deck from before the unit probe alike: gmin stepping, source stepping and the transient operating point all fail, so the run gives no figure. With the extracted array the same deck converges (176.0 uVrms). The cause has not been found; the 175.4 uVrms of the schematic comes from an earlier run of the bench.
 
 ## Input-referred noise (row input_noise)
@@ -136,7 +143,7 @@ Attempts:
 
 1. Unit capacitor from 50 fF to 80 fF (cap_cmim 7.25 um square), next-stage copy scaled with it, on the diode-reset OTA. Noise met at the three other corners (183.0 uVrms at ss_1v08_95c, 167.4 at ss_1v08_m40c, 159.3 at ff_1v32_m40c), but settling failed at ss_1v08_m40c (2.67%, residue 0.785 Vref instead of 0.85) and reached 0.23% at ss_1v08_95c. The long phase ended 13 mV below the short one, so the larger load let the output drift during phi2; the output reset also left 17 mV of the previous residue. Reverted to 50 fF.
 2. Input pair from 600 to 360 um (72 um2 of gate each). 189.6 uVrms at ss_1v08_95c, 185.7 at tt_1v20_27c, 182.2 at ff_1v32_m40c, 151.3 at ss_1v08_m40c, with 5.1 pF on M at ss_1v08_95c. Kept, but short of margin at ss_1v08_95c.
-3. Unit capacitor from 50 fF to 60 fF (cap_cmim 6.3 um square in cells/array.py and in the benches' next stage), on the pairwise-reset OTA with the 360 um pair. 175.4 uVrms at ss_1v08_95c, 171.6 at tt_1v20_27c, 167.3 at ff_1v32_m40c and 139.2 at ss_1v08_m40c. Settling stays at 0.002 to 0.004%, so the OTA was not scaled with it. Kept.
+3. Unit capacitor from 50 fF to 60 fF (cap_cmim 6.3 um square in the array and in the benches' next stage), on the pairwise-reset OTA with the 360 um pair. 175.4 uVrms at ss_1v08_95c, 171.6 at tt_1v20_27c, 167.3 at ff_1v32_m40c and 139.2 at ss_1v08_m40c. Settling stays at 0.002 to 0.004%, so the OTA was not scaled with it. Kept.
 
 At ss_1v08_95c the held sample carries 133 uV input-referred, and 124 uV once the next stage's own 47 uV are taken out. Of it the input pair's channel noise gives 68 uV, the first-stage loads 52 uV, flicker noise 52 uV, the DAC capacitors' VCM switches 48 uV and the pair's gate noise 37 uV. The DAC share is high because the bench's idle decision leaves both DAC capacitors on VCM through their 2 kohm gates.
 
@@ -145,30 +152,32 @@ At ss_1v08_95c the held sample carries 133 uV input-referred, and 124 uV once th
 - The decoder has no latch of its own for q. The comparator outputs return to zero in phase 1 and hold the decision from phic until phase 1 starts again, which covers phase 2 at every corner (compare_reset_ps in the clockgen bench). A decision 0.1 mV from a threshold can still end after phi2 rises at ss_1v08_m40c; the DAC plate then stays at VCM until it arrives, and charge conservation makes the final residue independent of that path.
 - In a one-off run of the bootstrap with its input switch at ss_1v08_m40c (schematic, not kept as a bench), the on-resistance was 51 to 72 ohm over 0.35 to 0.85 V. That is within the 100 ohm budget but flat only within 17% rather than 10%, because the switch's body stays at vss and its threshold rises with the source voltage. The stage's SINAD includes its effect.
 
-## Whole-stage SINAD at the slow corners (row function)
+## Whole-stage SINAD at the slow corners (row function, met)
 
-The stage bench (64 conversions, schematic, noiseless) gave 79.3 dB at tt_1v20_27c and 75.4 dB at ff_1v32_m40c but 55.2 dB at ss_1v08_95c and 40.1 dB at ss_1v08_m40c. At ss_1v08_m40c the fit residual was 6 mV rms at the output and followed the residue: about +10 mV near +0.1 V, -10 mV near -0.1 V and of the other sign near plus and minus 0.4 V. Its cause was the output common mode still moving when ph2 fell, read through the next stage's transmission gate, whose lag depended on its voltage (see OTA and bias, and Benches).
-
-With phase 2 starting at VCMO, the summing nodes reset on phi1e and the next stage sampling on its bottom plates, the stage bench gives 83.7 dB at tt_1v20_27c, 83.5 dB at ss_1v08_95c, 83.1 dB at ss_1v08_m40c and 83.2 dB at ff_1v32_m40c. The fit residual is 38 to 41 uV rms at every corner, the 13-bit backend's quantization, and no longer follows the residue (its correlation with the residue is under 0.001, with the previous residue 0.03 to 0.14 over 64 conversions).
+The stage bench (64 conversions, schematic with wire estimates, noiseless) first gave 79.3 dB at tt_1v20_27c and 75.4 dB at ff_1v32_m40c but 55.2 dB at ss_1v08_95c and 40.1 dB at ss_1v08_m40c. At ss_1v08_m40c the fit residual was 6 mV rms at the output and followed the residue: about +10 mV near +0.1 V, -10 mV near -0.1 V and of the other sign near plus and minus 0.4 V. Its cause was the output common mode still moving when ph2 fell, read through the next stage's transmission gate, whose lag depended on its voltage (see OTA and bias, and Benches).
 
 Attempts:
 
 1. phi2 (and with it the Cx plate-b switch to VCM) delayed by 0.7 ns behind the comparator clock, four long-gate inverters in the clock generator. SINAD at ss_1v08_m40c stayed at 40.5 dB, settling there rose to 0.31%, and the stage run at ss_1v08_95c stopped with 'timestep too small'. Reverted.
-2. Comparators on their own sampling capacitors, phase 2 started after the slowest decision and ended correspondingly later. The thresholds bench gives -3 to +3 mV at the four corners, and the stage bench gives 40.9 dB at ss_1v08_m40c, 55.6 dB at ss_1v08_95c, 80.6 dB at tt_1v20_27c and 75.1 dB at ff_1v32_m40c. Kept, since it removes the threshold error; the SINAD needs the residue path fixed.
+2. Comparators on their own sampling capacitors, phase 2 started after the slowest decision and ended correspondingly later. The thresholds bench gave -3 to +3 mV at the four corners, and the stage bench 40.9 dB at ss_1v08_m40c, 55.6 dB at ss_1v08_95c, 80.6 dB at tt_1v20_27c and 75.1 dB at ff_1v32_m40c. Kept, since it removed the threshold error; the SINAD needed the residue path fixed.
+3. Phase 2 started at VCMO (outputs and first-stage outputs shorted pairwise in phi1, common-mode loop running through phi1), the summing nodes shorted across on phi1e, and the bench's next stage given its bootstrapped switches and bottom-plate sampling. 83.7 dB at tt_1v20_27c, 83.5 dB at ss_1v08_95c, 83.1 dB at ss_1v08_m40c and 83.2 dB at ff_1v32_m40c (schematic array). The fit residual is 38 to 41 uV rms at every corner, the 13-bit backend's quantization, and no longer follows the residue (its correlation with the residue is under 0.001, with the previous residue 0.03 to 0.14 over 64 conversions). Kept; the row is met.
 
-## Settling at ss_1v08_m40c (row settling_error, unmet)
+## Settling at ss_1v08_m40c (row settling_error, met)
 
-Phase 2 now starts after the slowest comparator decision, and the settling bench at ss_1v08_m40c gives 0.117% against 0.1% (schematic); it gave 0.037% before. The 25 ns phase ends 0.6 mV above the 200 ns phase. The other corners give 0.030% (ss_1v08_95c), 0.046% (tt_1v20_27c) and 0.049% (ff_1v32_m40c). The held sample depends on the output common mode, which is still moving when ph2 falls (design review, finding 14), so any shift of the phase edges moves it. The fix belongs to the amplifier's phase 1 reset.
+When phase 2 first waited for the slowest comparator decision, the settling bench at ss_1v08_m40c gave 0.117% against 0.1% (schematic); it had given 0.037% before. The 25 ns phase ended 0.6 mV above the 200 ns phase, because the held sample depended on the output common mode, which was still moving when ph2 fell (design review, finding 14), so any shift of the phase edges moved it.
 
 Attempts:
 
 1. Phase 2 started 0.66 ns later than before, with its end unchanged: 0.37% (with the CMFB node started where the earlier netlist's operating point put it; 1.25% where the operating point put it higher, because VCMI then recovers over microseconds).
 2. Phase 2 ended later by the same amount, so it keeps its 24.2 ns: 0.145%.
 3. Comparator output buffers and a 50 ps longer decision wait, phase 2 still 24.2 ns: 0.117%.
+4. Phase 2 started at VCMO (attempt 3 of the section above): 0.0039% (schematic array) and 0.0055% (extracted array); the small-residue steps give 0.0041%. The row is met.
 
 ## Crossings
 
 `make crossings` runs each block's shortest bench at the corners that the signoff corners keep apart, with the array extracted and the rest schematic: ss_1v08_m40c, ff_1v08_95c (fast and hot at the low supply, best-case passives), ss_1v08_95c_bcs (slow transistors with best-case passives) and ff_1v32_m40c_wcs (fast transistors with worst-case passives). The corners are in benches/crossings.toml. The sub-ADC and capacitor rows ran with 20 mismatch samples (seed 1) at each of them.
+
+The rows below come from the first whole `make crossings`, before the comparators fired four gates into the hold (Comparator and sub-ADC) and before the held operating point of the small-signal benches changed (Benches); they were not run again.
 
 | bench: figure | ss_1v08_m40c | ff_1v08_95c | ss_1v08_95c_bcs | ff_1v32_m40c_wcs |
 |---|---|---|---|---|
@@ -183,8 +192,9 @@ Attempts:
 | settling: full-scale / small error, % | 0.0055 / 0.0041 | 0.0047 / 0.0024 | 0.0027 / 0.0049 | 0.0031 / 0.0014 |
 | startup: time, ns | 399.1 | 149.1 | 199.1 | 99.1 |
 
-- The noise bench's phase-1 operating point failed at ss_1v08_m40c: the input switches' bootstrapped gates float in phi1, as the VCM switch's gate does in phi2, and with the comparators' own switches on them gmin, source stepping and the transient start all failed. The bench now holds them at their values late in the stage's phase 1 for that analysis (139.4 uVrms at ss_1v08_m40c).
-- Three figures miss their limits where fast transistors meet the low supply or high temperature, and stand in signoff/pending. The OTA's DC gain is 58.0 dB at ff_1v08_95c against 60, and the noise there is 206.1 uVrms against 200; neither cause has been analysed yet. The comparators' threshold spread grows from 12 mV at tt_1v20_27c to 17 to 19 mV sigma with fast transistors, so 3 sigma reaches 63.6 mV (upper, ff_1v08_95c) and -62.5 mV (lower, ff_1v32_m40c_wcs) against the 50 mV budget; the locked rows draw mismatch at tt_1v20_27c only, where they are met. The plan's redundancy allows 90 mV before the residue with full dither leaves the backend's range, so these thresholds take most of the margin kept for the OTA offset.
+- The noise bench's phase-1 operating point failed at ss_1v08_m40c: the input switches' bootstrapped gates float in phi1, as the VCM switch's gate does in phi2, and with the comparators' own switches on them gmin, source stepping and the transient start all failed. The noise bench now holds them at their values late in the stage's phase 1 for that analysis (139.4 uVrms at ss_1v08_m40c). With that hold in the network the OTA and loop benches share, the OTA bench's operating point failed at ff_1v08_95c and ss_1v08_95c_bcs although the hold is open there (1e15 ohm); the hold now sits in the noise bench alone, and the OTA bench gives 58.0 dB at ff_1v08_95c again.
+- The comparators' threshold spread grows from 12 mV sigma at tt_1v20_27c to 17 to 19 mV with fast transistors, so 3 sigma reaches 63.6 mV (upper, ff_1v08_95c) and -62.5 mV (lower, ff_1v32_m40c_wcs) against the 50 mV budget; the locked rows draw mismatch at tt_1v20_27c only, where they are met. The plan's redundancy allows 90 mV before the residue with full dither leaves the backend's range, so these thresholds take most of the margin kept for the OTA offset. The rail-switched units (Comparator and sub-ADC) brought the worst to -40.9 mV at ff_1v32_m40c_wcs in a run of the subadc bench at the two fast crossings, but were not kept.
+- Two more figures miss their limits where fast transistors meet the low supply and high temperature, and stand in signoff/pending. The OTA's DC gain is 58.0 dB at ff_1v08_95c against 60, and the noise there is 206.1 uVrms against 200. The operating point of the OTA bench there (one-off run with the device values printed) shows the cause of the gain: the first-stage outputs sit at the output drivers' gate-source voltage, only 0.294 V with fast transistors at 95 C, and the NMOS cascode and load below them need more. The cascode runs in triode (0.109 V across it against 0.181 V of saturation voltage, gds 2.3 mS against gm 6.6 mS) and the loads sit at the edge (0.185 against 0.191 V). The remedy is more room at that node, for instance narrower output drivers that need more gate voltage, or lower-saturation loads; it moves the output pole and the slow-corner headroom, so it needs every corner run again and is left for a later change. The noise miss has not been analysed; the loads' noise reaching the output through a cascode in triode is the first suspect.
 
 ## Planted fault
 
