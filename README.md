@@ -25,15 +25,44 @@ with Vref = 0.6 V (VREFP 0.9 V, VREFN 0.3 V), q = dp - dm, and thresholds at plu
 
 ## Results
 
-The figures come from ngspice. The view is the same for every stage bench: the capacitor array and its switches extracted from the layout (layout/array.tcl, capacitances only), and the rest of the stage (OTA, bias, sub-ADC, clock generator, decoder, bootstraps) as hand-written schematic with wire estimates. The block benches subadc and clockgen are schematic alone. Each figure names its bench, run with `signoff sim signoff/bazmdac.toml BENCH --corner CORNER`; all of them come from one `signoff run signoff/bazmdac.toml` inside `bash .ci/run` on a clean clone (RUNDATE). Transient benches are noiseless, so the SINAD figures carry no circuit noise; the noise row is an estimate from .noise and the sampled kT C.
+The figures come from ngspice. The view is the same for every stage bench: the capacitor array and its switches extracted from the layout (layout/array.tcl, capacitances only), and the rest of the stage (OTA, bias, sub-ADC, clock generator, decoder, bootstraps) as hand-written schematic with wire estimates. The block benches subadc and clockgen are schematic alone. Each figure names its bench, run with `signoff sim signoff/bazmdac.toml BENCH --corner CORNER`; all of them come from one `signoff run signoff/bazmdac.toml` inside `bash .ci/run` on a clean clone (2026-12-21, 22.6 minutes on 8 cores). Transient benches are noiseless, so the SINAD figures carry no circuit noise; the noise row is an estimate from .noise and the sampled kT C.
 
-RESULTS_TABLE
+| row | limit | tt_1v20_27c | ss_1v08_95c | ss_1v08_m40c | ff_1v32_m40c | bench |
+|---|---|---|---|---|---|---|
+| SINAD, 200 conversions (function_typ) | >= 61 dB | 83.2 | | | | stage_typ |
+| SINAD, 64 conversions (function) | >= 61 dB | 82.6 | 83.4 | 82.2 | 83.5 | stage |
+| power at 20 MS/s (power) | <= 5 mW | 2.94 | | | | stage_typ |
+| settling error, full-scale step with full dither (settling_error) | <= 0.1 % | 0.0007 | 0.0025 | 0.0052 | 0.0038 | settling |
+| settling error, residues near +-0.1 V after a full-scale one (small_settling, project) | <= 0.1 % | 0.0011 | 0.0025 | 0.0040 | 0.0087 | settling |
+| phase margin, phase-2 loop (phase_margin) | >= 60 deg | 85.1 | 87.6 | 98.3 | 84.1 | loop |
+| common-mode phase margin (cm_phase_margin) | >= 45 deg | 55.9 | 54.1 | 58.9 | 57.2 | loop |
+| OTA DC gain (dc_gain) | >= 60 dB | 71.5 | 65.7 | 72.0 | 75.7 | ota |
+| input-referred noise, estimate (input_noise) | <= 200 uVrms | 173.8 | 177.8 | 141.4 | 169.2 | noise |
+| start-up time (startup) | <= 1000 ns | 149.1 | 299.1 | 399.1 | 199.1 | startup |
+| upper threshold error, mean -+ 3 sigma of 20 samples (upper_threshold) | within 50 mV | -32.8 / +38.4 | | | | subadc |
+| lower threshold error, mean -+ 3 sigma of 20 samples (lower_threshold) | within 50 mV | -31.9 / +38.8 | | | | subadc |
+| upper threshold in the whole stage (stage_upper_threshold, project) | within 50 mV | +3 | +3 | +3 | +3 | thresholds |
+| lower threshold in the whole stage (stage_lower_threshold, project) | within 50 mV | -3 | -3 | -3 | -3 | thresholds |
+| slowest decision before phi2 (decision_margin, project) | >= 0 ps | 247.2 | 318.6 | 68.5 | 181.3 | thresholds |
+| clock edge-order margin (clock_order, project) | >= 0 ps | 60.9 | 101.6 | 103.5 | 38.9 | clockgen |
+| largest bootstrap voltage (bootstrap_stress, project) | <= 1.65 V | 1.39 | 1.35 | 1.41 | 1.40 | settling |
+| peak residue at 0 dBFS, full dither (peak_residue, project) | <= 1 Vref | 0.862 | 0.861 | 0.863 | 0.862 | settling |
+| OTA offset, mean -+ 3 sigma of 8 samples (ota_offset, project) | within 5 mV | -2.11 / +2.51 | | | | offset |
+| delta, mean -+ 3 sigma of 20 samples (dac_delta, project) | within 0.1 % | -0.061 / +0.060 | | | | capacitors |
+| DAC to dither ratio error, mean -+ 3 sigma of 20 samples (dac_dither_ratio, project) | within 0.3 % | -0.162 / +0.190 | | | | capacitors |
+| Cx to DAC ratio error, mean -+ 3 sigma of 20 samples (input_dac_ratio, project) | within 0.15 % | -0.108 / +0.079 | | | | capacitors |
+
+Every row above is met. The subadc and clockgen figures are schematic alone; every other figure has the array extracted. The mismatch rows draw from seed 1 at tt_1v20_27c.
 
 The noise row adds the charge frozen on the summing nodes (kT times the capacitance on M, read by AC at 1 MHz in phase 1) to the .noise of the phase-2 loop read at the next stage's held sample behind its bootstrapped switch, from 1 kHz to 10 GHz, with the next stage's own devices taken out. Mismatch rows are drawn at the typical corner only; the three other corners of a mismatch row are not run. The rows of the calibration, the model and the logic have no bench yet; they, and the parts not built, are listed in signoff/pending.
 
 The array's own configuration (signoff/array.toml, `signoff run signoff/array.toml`) runs DRC, LVS and capacitance extraction of the drawn array and holds one row, the extracted mean DAC capacitor over 15 times the mean dither capacitor:
 
-ARRAY_TABLE
+| row | limit | tt_1v20_27c | ss_1v08_95c | ff_1v32_m40c | view |
+|---|---|---|---|---|---|
+| extracted mean DAC capacitor over 15 times the mean dither capacitor, error (dac_dither_drawn) | within 0.1 % | 0.00057 | 0.00015 | 0.00072 | extracted, no mismatch |
+
+DRC and LVS of the array are clean in the same run, and its planted fault fails LVS as it must.
 
 The array with its switches measures 135.5 x 186.1 um, 25,210 um2 (reported by layout/array.tcl and by signoff as array.area_um2).
 
@@ -104,7 +133,7 @@ Every row not met and every part not built yet stands in signoff/pending with it
 
 ## Run times
 
-RUNTIMES
+A whole `bash .ci/run` on a clean clone took 22.6 minutes of wall time on this 8-core machine and 151 core-minutes (9032 s of user and 25 s of system time, from /usr/bin/time around the whole run), inside the 180 core-minutes that keep a 2-core machine within its 120 minutes; there it should take about 80 minutes. The 200-conversion record (stage_typ at tt_1v20_27c) ran 15.3 minutes of one core in that run for 209 clock periods, 8 of them warm-up and one after the last: 4.4 s a conversion, with gear integration at reltol=2e-3 (doc/notes.md, Simulation time). The subadc bench takes about 75 s of one core a mismatch sample.
 
 ## Layout of the repository
 
