@@ -14,7 +14,11 @@ Bheld_ac held_ac 0 v = v(nextp_ac) - v(sump_ac) - v(nextn_ac) + v(sumn_ac)
 * their values late in the stage's phase 1 through 1 Gohm; without that path the phase-1 operating
 * point failed at ss_1v08_m40c, and through 1 ohm it failed at ff_1v32_m40c. In the amplification
 * phase the path is open (1e15 ohm). It stays out of the network the OTA and loop benches share,
-* where the same open path made the operating point fail at ff_1v08_95c.
+* where the same open path made the operating point fail at ff_1v08_95c. The held operating point
+* also sets 1 Gohm from every node to ground (operating_point.spi), which stays set here, so in the
+* sampling phase the gates sit between their hold and ground. The capacitance on M that this phase
+* reads moved by under 0.05% with it (5.6127 against 5.6123 pF at tt_1v20_27c, CI run against the
+* noise bench before the shunt was lowered).
 Lginp_ac ginp_ac release_ginp 1u
 Rginp_ac release_ginp hold_ginp 1e15
 Vhold_ginp hold_ginp 0 0
