@@ -25,7 +25,7 @@ with Vref = 0.6 V (VREFP 0.9 V, VREFN 0.3 V), q = dp - dm, and thresholds at plu
 
 ## Results
 
-The figures come from ngspice. The view is the same for every stage bench: the capacitor array and its switches extracted from the layout (layout/array.tcl, capacitances only), and the rest of the stage (OTA, bias, sub-ADC, clock generator, decoder, bootstraps) as hand-written schematic with wire estimates. The block benches subadc and clockgen are schematic alone. Each figure names its bench, run with `signoff sim signoff/bazmdac.toml BENCH --corner CORNER`; all of them come from one `signoff run signoff/bazmdac.toml` inside `bash .ci/run` on a clean clone (2026-12-21, 22.6 minutes on 8 cores). Transient benches are noiseless, so the SINAD figures carry no circuit noise; the noise row is an estimate from .noise and the sampled kT C.
+The figures come from ngspice. The view is the same for every stage bench: the capacitor array and its switches extracted from the layout (layout/array.tcl, capacitances only), and the rest of the stage (OTA, bias, sub-ADC, clock generator, decoder, bootstraps) as hand-written schematic with wire estimates. The block benches subadc and clockgen are schematic alone. Each figure names its bench, run with `signoff sim signoff/bazmdac.toml BENCH --corner CORNER`; all of them come from one `signoff run signoff/bazmdac.toml` inside `bash .ci/run` on a clean clone (2026-12-21, 21.6 minutes on 8 cores). Transient benches are noiseless, so the SINAD figures carry no circuit noise; the noise row is an estimate from .noise and the sampled kT C.
 
 | row | limit | tt_1v20_27c | ss_1v08_95c | ss_1v08_m40c | ff_1v32_m40c | bench |
 |---|---|---|---|---|---|---|
@@ -133,7 +133,7 @@ Every row not met and every part not built yet stands in signoff/pending with it
 
 ## Run times
 
-A whole `bash .ci/run` on a clean clone took 22.6 minutes of wall time on this 8-core machine and 151 core-minutes (9032 s of user and 25 s of system time, from /usr/bin/time around the whole run), inside the 180 core-minutes that keep a 2-core machine within its 120 minutes; there it should take about 80 minutes. The 200-conversion record (stage_typ at tt_1v20_27c) ran 15.3 minutes of one core in that run for 209 clock periods, 8 of them warm-up and one after the last: 4.4 s a conversion, with gear integration at reltol=2e-3 (doc/notes.md, Simulation time). The subadc bench takes about 75 s of one core a mismatch sample.
+A whole `bash .ci/run` on a clean clone of the final commit took 21.6 minutes of wall time on this 8-core machine and 143 core-minutes (8574 s of user and 26 s of system time, from /usr/bin/time around the whole run; the run before it, with the same figures, took 22.6 minutes and 151 core-minutes), inside the 180 core-minutes that keep a 2-core machine within its 120 minutes; there it should take about 80 minutes. The 200-conversion record (stage_typ at tt_1v20_27c) ran 15.3 minutes of one core in both runs for 209 clock periods, 8 of them warm-up and one after the last: 4.4 s a conversion, with gear integration at reltol=2e-3 (doc/notes.md, Simulation time). The subadc bench takes about 75 s of one core a mismatch sample.
 
 ## Layout of the repository
 
