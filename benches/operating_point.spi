@@ -6,7 +6,9 @@
 .include benches/idle_inputs.spi
 .param thigh=25n tlow=25n tramp=1n powered=1
 
-.option method=gear reltol=1e-4
+* reltol 1e-3 gave the same dc gain, phase margins and noise as 1e-4 to the printed digit at the four
+* signoff corners, in half the CPU time.
+.option method=gear reltol=1e-3
 .save v(outp) v(outn) v(xstage.mp) v(xstage.mn) v(xstage.cmfb) v(xstage.gcm) v(gnextp) v(gnextn)
 .save @n.xstage.xota.xmtail.nsg13_lv_pmos[ids] v(mp_ac) v(mn_ac) i(vtail_ac) v(otap_ac) v(otan_ac) v(cmfb_ac)
 .save v(outp_ac) v(outn_ac) i(vinjp) i(vinjn) v(xstage.ginp) v(xstage.ginn)
