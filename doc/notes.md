@@ -56,7 +56,7 @@ Each entry is a design failure met while building the stage, with its cause and 
 - The whole-stage records (stage and stage_typ) run gear at reltol=2e-3 instead of 1e-3. Over 8 conversions after 4 of warm-up (schematic array, tt_1v20_27c, ss_1v08_95c and ss_1v08_m40c), no held residue moved by more than 0.025 mV, a sixth of the 13-bit step of 0.146 mV, and the CPU time fell by 19 to 25% (58 against 72 s at ss_1v08_m40c).
 - A longer print step (tran 5n, which also lifts the largest time step) moved the residues by up to 0.11 mV and saved under 2%. abstol=1e-10 with vntol=1e-5 moved them by 3 uV and saved nothing, and maxord=2 changed nothing. None of them was kept. reltol=2e-3 with tran 5n moved a residue by 0.154 mV, more than one step.
 
-- The small-signal benches (ota, loop, noise) take their held operating point from a 400 ns transient of the whole stage, which ran at reltol=1e-4. At reltol=1e-3 the dc gain, both phase margins and the noise were the same to the printed digit at the four signoff corners (schematic array, signoff sim of each bench), and the CPU time of a bench fell from 150 to 210 s to 67 to 127 s.
+- The small-signal benches (ota, loop, noise) take their held operating point from a 400 ns transient of the whole stage, which ran at reltol=1e-4. At reltol=1e-3 the dc gain, both phase margins and the noise were the same to the printed digit at the four signoff corners (extracted array, signoff sim of each bench), and the CPU time of a bench fell from 150 to 210 s to 67 to 127 s.
 
 - The subadc bench runs the clock generator and the input bootstraps with the comparators, so that the plates and clocks are the stage's; a sample takes about 75 s of one core at tt_1v20_27c (20 samples in 4 minutes on six cores). Its bisection takes nine steps a threshold, which leaves 0.4 mV of its 200 mV span, instead of twelve.
 
