@@ -4,10 +4,11 @@ SEED    ?= 1
 PYTHON  ?= python3
 
 RTL     := rtl/dither_lfsr.sv rtl/dither_cosim.sv
+VERILATOR := verilator --binary --timing -j 2 -Wno-fatal
 
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: typ corners mc crossings test rtl layout pex picture cal datasheet
+.PHONY: typ corners mc crossings test rtl model layout pex picture cal datasheet
 
 # LOGIC FOR D_COSIM
 rtl: build/rtl/dither
@@ -15,6 +16,13 @@ rtl: build/rtl/dither
 build/rtl/dither: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
+
+# VERILATOR BINARIES
+model: build/model/stage_model_bench
+
+build/model/stage_model_bench: model/stage_model.sv model/stage_model_bench.sv
+	mkdir -p build/model
+	$(VERILATOR) --top-module stage_model_bench -Mdir build/model/stage_model_bench.obj -o ../stage_model_bench $^
 
 # LAYOUT
 # Magic prints a line for every placed instance; its log is kept and only the area is shown.
@@ -53,7 +61,7 @@ crossings: rtl layout
 	signoff sim benches/crossings.toml clockgen subadc capacitors ota loop noise settling thresholds startup \
 		--corner $(CROSSINGS) --out build/crossings
 
-test: rtl layout
+test: rtl model layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/array.toml
 	signoff run $(CONFIG)
