@@ -20,6 +20,7 @@ EDGE = 100e-12
 REQUIRED = ("vref", "cx", "cf", "cdp", "cdm", "cp1", "cp2", "cp3", "cm",
             "rho_x", "rho_f", "rho_dp", "rho_dm", "rho_p1", "rho_p2", "rho_p3",
             "offset", "upper", "lower", "noise", "dither_ratio")
+OPTIONAL = ("hold_gain",)
 
 # INPUT SCHEDULE
 # Bits are (p1, p2, p3, s) as logic levels. The idle bits are those of the small-signal network.
@@ -91,7 +92,8 @@ def read_conversions(record, count, supply):
 
     Conversion k samples at the kth CLK rise. Its bits are read 1 ns before that rise, its decisions
     1 ns before the CLK fall that ends its phi2, and its residue from the next stage's held sample
-    3 ns after ph2 falls. Also returns the mean time from ph2's fall to the next CLK rise (the reset).
+    3 ns after ph2 falls, and the output it tracked 0.2 ns before ph2 fell, while its plate-a clamps
+    were still closed. Also returns the mean time from ph2's fall to the next CLK rise (the reset).
     """
     time = record["time"]
     rises = waves.edges(time, record["v(clk)"], supply / 2, rising=True)
@@ -115,9 +117,11 @@ def read_conversions(record, count, supply):
         raise waves.WaveError("both decisions high in one conversion")
     ends = waves.one_in_each(waves.edges(time, record["v(ph2)"], supply / 2, rising=False), rises)
     residue = waves.sample(time, record["held"], ends + HELD_DELAY)
+    tracked = waves.sample(time, record["held"], ends - 0.2e-9)
     vin = waves.sample(time, record["vin"], rises[:-1])
     reset = float(np.mean(rises[1:] - ends))
-    return {"vin": vin, "bits": bits, "dp": dp, "dm": dm, "q": dp - dm, "residue": residue, "reset": reset}
+    return {"vin": vin, "bits": bits, "dp": dp, "dm": dm, "q": dp - dm, "residue": residue,
+            "tracked": tracked, "reset": reset}
 
 
 def step_fit(vin, q, s, dither, residue):
@@ -139,6 +143,19 @@ def step_fit(vin, q, s, dither, residue):
     error = residue - columns @ solution
     return {"gain": solution[0], "dac": solution[1], "dac_delta": solution[2],
             "dither": solution[3:6], "offset": solution[6], "rms": float(np.sqrt(np.mean(error ** 2)))}
+
+
+def hold_gain(tracked, held):
+    """Slope through zero of the held sample against the output tracked before it, by least squares."""
+    tracked, held = np.asarray(tracked, dtype=float), np.asarray(held, dtype=float)
+    if tracked.size < 2 or tracked.shape != held.shape or not np.all(np.isfinite(tracked * held)):
+        raise ValueError("hold gain needs pairs of finite samples")
+    if np.max(np.abs(tracked)) < 0.05:
+        raise ValueError("hold gain needs samples away from zero")
+    gain = float(np.dot(tracked, held) / np.dot(tracked, tracked))
+    if abs(gain - 1) > 0.02:
+        raise ValueError(f"held sample is {gain:.4f} of the tracked output, not near 1")
+    return gain
 
 
 def check_steps(fit):
@@ -220,7 +237,7 @@ def write_parameters(path, values, gain):
         raise ValueError(f"no value for {', '.join(missing)}")
     if len(gain) < 3:
         raise ValueError("at least three gain points")
-    lines = [f"{name} {values[name]:.9g}" for name in REQUIRED]
+    lines = [f"{name} {values[name]:.9g}" for name in REQUIRED + OPTIONAL if name in values]
     lines += [f"gain {swing:.6g} {aol:.6g}" for swing, aol in gain]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
@@ -240,7 +257,7 @@ def read_parameters(path):
             if len(numbers) != 2:
                 raise ValueError(f"{path}:{number}: gain needs a swing and a gain")
             gain.append(tuple(numbers))
-        elif words[0] not in REQUIRED or len(numbers) != 1:
+        elif words[0] not in REQUIRED + OPTIONAL or len(numbers) != 1:
             raise ValueError(f"{path}:{number}: '{line.strip()}' is not a parameter line")
         elif words[0] in values:
             raise ValueError(f"{path}:{number}: {words[0]} given twice")
@@ -282,16 +299,17 @@ def simulate(folder, name, deck):
     body = (ROOT / "benches" / deck).read_text()
     path = folder / f"{name}.sp"
     path.write_text(header + f".include {netlist}\n" + body)
-    log = folder / f"{name}.log"
+    # ngspice's notes go to stderr and would split the printed lines if both shared a file
+    log, notes = folder / f"{name}.log", folder / f"{name}.err"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+    with open(log, "w") as out, open(notes, "w") as err:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err,
                                 env={**os.environ, "HOME": str(folder)})
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"# {name}: ngspice {cpu:.1f} s of CPU")
     text = log.read_text()
-    failed = [line for line in text.splitlines()
+    failed = [line for line in (text + notes.read_text()).splitlines()
               if "timestep too small" in line or "aborted" in line.lower() or line.lower().startswith("error")]
     if result.returncode != 0 or failed:
         raise RuntimeError(f"{name}: ngspice failed (exit {result.returncode}): {'; '.join(failed[:3])}")
@@ -347,6 +365,10 @@ def extract(folder, noise=True):
     dither = (values["cp1"] + values["cp2"] + values["cp3"]) / 3
     values["dither_ratio"] = (fit["dac"] / np.mean(fit["dither"])) / (dac / dither)
 
+    # The next stage's own input switches open after its clamps, and their charge moves the voltage across
+    # its capacitors by a part of it (0.45% at tt_1v20_27c), so what it keeps is scaled from the output.
+    values["hold_gain"] = hold_gain(measured["tracked"][steps], measured["residue"][steps])
+
     # SWITCHES
     log = simulate(folder, "model_switches", "model_switches.sp")
     r_mshort, r_oshort, r_dac, r_dither, r_input = waves.tagged(log, "model-switches", 5)
@@ -392,9 +414,9 @@ def extract(folder, noise=True):
         values["rho_" + suffix] = reset_residue(resistance, values[group], shared, reset)
 
     # OFFSET
-    # The fitted output offset is what the model's offset term gives at zero swing.
+    # The fitted output offset, back before the hold, is what the model's offset term gives at zero swing.
     loop = values["cf"] + summing / np.interp(0.0, swing, aol)
-    values["offset"] = fit["offset"] * loop / summing
+    values["offset"] = fit["offset"] / values["hold_gain"] * loop / summing
 
     # THRESHOLDS AND NOISE
     turns = thresholds(measured["vin"], measured["q"])

@@ -2,6 +2,7 @@
 """Model against transistors: the model's residue on the whole-stage run's inputs, bits and decisions."""
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 import time
@@ -37,6 +38,11 @@ def run_model(folder, parameters, conversions, dp, dm):
     return residue
 
 
+def children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     start = time.process_time()
@@ -53,7 +59,9 @@ def main():
     fit = result["steps"]
     values = result["delta"], result["first_tap"]
     print(f"residue_error_pct = {error:.4f}")
-    print(f"dither_ratio = {model.read_parameters(folder / 'model_parameters.txt')[0]['dither_ratio']:.5f}")
+    parameters = model.read_parameters(folder / "model_parameters.txt")[0]
+    print(f"dither_ratio = {parameters['dither_ratio']:.5f}")
+    print(f"hold_gain = {parameters['hold_gain']:.5f}")
     print(f"upper_threshold_mv = {turns['upper'] * 1e3:.2f}")
     print(f"nearest_sample_mv = {turns['upper_gap'] * 1e3:.2f}")
     print(f"# the nearest record sample lay within {turns['upper_gap'] * 1e3:.2f} mV of where q turns to +1 "
@@ -68,7 +76,7 @@ def main():
     print(f"# delta {values[0] * 100:.4f} %, first tap {values[1]:.3g}, capacitance on M {result['summing'] * 1e12:.3f} pF; "
           f"open-loop gain " + ", ".join(f"{s:+.2f} V: {a:.0f}" for s, a in result["gain"]))
     print(f"# transistor view: array extracted, rest schematic; noiseless transient; "
-          f"the script took {time.process_time() - start:.1f} s of its own CPU")
+          f"CPU {time.process_time() - start:.1f} s in the script and {children():.1f} s in ngspice and the model")
 
 
 if __name__ == "__main__":

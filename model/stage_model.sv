@@ -18,7 +18,7 @@ module stage_model (
   // PARAMETERS
   real vref, cx, cf, cdp, cdm, cp1, cp2, cp3, cm;
   real rho_x, rho_f, rho_dp, rho_dm, rho_p1, rho_p2, rho_p3;
-  real offset, upper, lower, noise, dither_ratio;
+  real offset, upper, lower, noise, dither_ratio, hold_gain;
   real gain_swing[$];
   real gain_aol[$];
   logic [63:0] seed_state;
@@ -52,6 +52,7 @@ module stage_model (
     string required[$] = '{"vref", "cx", "cf", "cdp", "cdm", "cp1", "cp2", "cp3", "cm",
                            "rho_x", "rho_f", "rho_dp", "rho_dm", "rho_p1", "rho_p2", "rho_p3",
                            "offset", "upper", "lower", "noise", "dither_ratio"};
+    string optional[$] = '{"hold_gain"};
     int number = 0;
     bit known;
 
@@ -89,6 +90,7 @@ module stage_model (
         if (words.size() != 2) $fatal(1, "stage_model: %s:%0d: '%s' needs one value", path, number, name);
         known = 0;
         foreach (required[k]) if (required[k] == name) known = 1;
+        foreach (optional[k]) if (optional[k] == name) known = 1;
         if (!known) $fatal(1, "stage_model: %s:%0d: unknown parameter '%s'", path, number, name);
         if (values.exists(name)) $fatal(1, "stage_model: %s:%0d: '%s' given twice", path, number, name);
         void'($sscanf(words[1], "%f", value));
@@ -122,8 +124,9 @@ module stage_model (
     lower = values["lower"];
     noise = values["noise"];
     dither_ratio = values["dither_ratio"];
-    if (cf <= 0.0 || cx <= 0.0 || vref <= 0.0 || dither_ratio <= 0.0 || noise < 0.0)
-      $fatal(1, "stage_model: %s: cx, cf, vref and dither_ratio must be positive and noise not negative", path);
+    hold_gain = values.exists("hold_gain") ? values["hold_gain"] : 1.0;
+    if (cf <= 0.0 || cx <= 0.0 || vref <= 0.0 || dither_ratio <= 0.0 || hold_gain <= 0.0 || noise < 0.0)
+      $fatal(1, "stage_model: %s: cx, cf, vref, dither_ratio and hold_gain must be positive and noise not negative", path);
   endtask
 
   initial begin
@@ -174,7 +177,7 @@ module stage_model (
   // ONE CONVERSION
   always @(posedge clk) begin
     real x_n, q, U_plus, U_minus, p1_sign, p2_sign, p3_sign;
-    real C_T, R_C, D_n, P_n, D_memory, P_memory, A_ol, L, gamma, B_n, scaled;
+    real C_T, R_C, D_n, P_n, D_memory, P_memory, A_ol, L, gamma, B_n, B_held, scaled;
     logic dp_n, dm_n;
 
     x_n = vin;
@@ -220,13 +223,15 @@ module stage_model (
           - P_memory / L;
     end
 
-    scaled = B_n / vref * 4096.0;
+    // what the next stage keeps of B_n
+    B_held = hold_gain * B_n;
+    scaled = B_held / vref * 4096.0;
     if (scaled > 4095.0) scaled = 4095.0;
     if (scaled < -4096.0) scaled = -4096.0;
 
     dp <= dp_n;
     dm <= dm_n;
-    residue <= B_n;
+    residue <= B_held;
     code <= 13'(int'(scaled));
 
     B_prev <= B_n;

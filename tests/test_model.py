@@ -49,6 +49,20 @@ def test_step_fit_rejects_what_it_cannot_determine():
         model.step_fit(vin, q, s, (dither + 1) // 2, residue)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_gain_is_the_slope_through_zero(order):
+    tracked = np.array([0.4, -0.3, 0.04, -0.04, 0.2])[::order]
+    assert model.hold_gain(tracked, 0.9955 * tracked) == pytest.approx(0.9955)
+    with pytest.raises(ValueError):
+        model.hold_gain(tracked, 0.5 * tracked)
+    with pytest.raises(ValueError):
+        model.hold_gain(tracked, -0.9955 * tracked)
+    with pytest.raises(ValueError):
+        model.hold_gain(tracked[:2], tracked)
+    with pytest.raises(ValueError):
+        model.hold_gain([0.001, 0.002], [0.001, 0.002])
+
+
 def test_step_check_catches_half_a_step():
     fit = model.step_fit(*step_case(dac=0.3))
     with pytest.raises(ValueError):
@@ -231,10 +245,10 @@ def test_model_own_thresholds_and_offset(tmp_path):
 
 def test_model_dither_ratio_and_residue(tmp_path):
     rows = [(0.1, 1, 1, 1, 1, 0, 0), (0.0, 0, 0, 0, 1, 0, 0)]
-    results = run_model(tmp_path, ideal_parameters(tmp_path, dither_ratio=1.01, rho_f=0.01), rows)
+    results = run_model(tmp_path, ideal_parameters(tmp_path, dither_ratio=1.01, rho_f=0.01, hold_gain=0.99), rows)
     first = 0.2 + 0.12 / 1.01
-    assert float(results[0][0]) == pytest.approx(first, abs=1e-6)
-    assert float(results[1][0]) == pytest.approx(-0.12 / 1.01 + 0.01 * first, abs=1e-6)
+    assert float(results[0][0]) == pytest.approx(0.99 * first, abs=1e-6)
+    assert float(results[1][0]) == pytest.approx(0.99 * (-0.12 / 1.01 + 0.01 * first), abs=1e-6)
 
 
 def test_model_without_parameter_file_fails(tmp_path):
