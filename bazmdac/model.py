@@ -382,20 +382,17 @@ def extract(folder, noise=True):
     log = simulate(folder, "model_network", "model_network.sp")
     points = [line.split()[1:] for line in log.splitlines() if line.startswith("model-point ")]
     gains = [line.split()[1:] for line in log.splitlines() if line.startswith("model-gain ")]
-    if len(points) != 9 or len(gains) != 9:
-        raise waves.WaveError(f"{len(points)} held points and {len(gains)} gains, 9 expected")
-    swing, incremental = [], []
-    for (target, od, common, held_tail), (target_gain, gain) in zip(points, gains):
-        if target != target_gain:
-            raise waves.WaveError("gain lines out of order")
-        od, common, held_tail, gain = float(od), float(common), float(held_tail), float(gain)
+    if len(points) != 2 or len(gains) != 5 or any(len(fields) != 2 for fields in gains):
+        raise waves.WaveError(f"{len(points)} held points and {len(gains)} gains, 2 and 5 expected")
+    for target, od, common, held_tail in points:
+        od, common, held_tail = float(od), float(common), float(held_tail)
         if abs(od - float(target)) > 2e-3:
             raise ValueError(f"held swing {od:.4f} V missed its target {target} V")
         if abs(common - (mp + mn) / 2) > 0.02 * abs((mp + mn) / 2) or abs(held_tail - tail) > 0.02 * abs(tail):
             raise ValueError(f"held point at {target} V: input common mode {common:.4f} V or tail "
                              f"{held_tail * 1e6:.1f} uA differs from the transient's by more than 2%")
-        swing.append(od)
-        incremental.append(gain)
+    swing = [float(target) for target, _ in gains]
+    incremental = [float(gain) for _, gain in gains]
     aol = large_signal_gain(swing, incremental)
     (summing,) = waves.tagged(log, "model-summing", 1)
     parts_on_m = sum(values[group] for group in capacitors.GROUPS)

@@ -49,19 +49,23 @@ option rshunt=1e9
 
 * GAIN AGAINST SWING
 * The servo trims M's differential until the outputs sit at each target swing. The loop is
-* broken at the outputs for a 1 kHz AC run.
+* broken at the outputs for a 1 kHz AC run. Each AC run solves its own operating point, which
+* takes source stepping here, so the held point is printed at the two ends of the range only.
 alter vinjp acmag = 0.5
 alter vinjn acmag = -0.5
-foreach swing -0.6 -0.45 -0.3 -0.15 0 0.15 0.3 0.45 0.6
+foreach swing -0.6 -0.3 0 0.3 0.6
+  alter vtarget_od dc = $swing
+  ac lin 1 1k 1k
+  let gain = abs((v(otap_ac) - v(otan_ac)) / (v(mn_ac) - v(mp_ac)))
+  echo "model-gain $swing $&gain"
+end
+foreach swing -0.6 0.6
   alter vtarget_od dc = $swing
   op
   let od = v(otap_ac) - v(otan_ac)
   let held_tail = i(vtail_ac)
   let held_mcm = (v(mp_ac) + v(mn_ac)) / 2
   echo "model-point $swing $&od $&held_mcm $&held_tail"
-  ac lin 1 1k 1k
-  let gain = abs((v(otap_ac) - v(otan_ac)) / (v(mn_ac) - v(mp_ac)))
-  echo "model-gain $swing $&gain"
 end
 alter vinjp acmag = 0
 alter vinjn acmag = 0
