@@ -76,7 +76,8 @@ if with_noise > 0
   alter vtarget_od dc = $&held_od
   save all
   noise v(held_ac) vinjp dec 10 1k 10G 1
-  setplot noise1
+  * the spectrum is the plot before the integrated noise, whatever their numbers
+  setplot previous
   set filetype=ascii
   write model_noise.raw
 end

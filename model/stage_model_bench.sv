@@ -19,9 +19,10 @@ module stage_model_bench;
   // A stimulus line holds vin p1 p2 p3 s dp dm; a result line holds residue code dp dm.
   // Without +decisions the model uses its own thresholds and the dp, dm columns are ignored.
   initial begin
-    string stimulus_path, results_path, line;
-    int stimulus, results, fields, number;
-    int b1, b2, b3, bs, bp, bm;
+    string stimulus_path, results_path, line, word;
+    string words[$];
+    int stimulus, results, number;
+    logic bits[6];
     real value;
 
     if (!$value$plusargs("stimulus=%s", stimulus_path)) $fatal(1, "stage_model_bench: +stimulus=FILE is required");
@@ -36,13 +37,26 @@ module stage_model_bench;
     #1;
     while ($fgets(line, stimulus) > 0) begin
       number++;
-      fields = $sscanf(line, "%f %d %d %d %d %d %d", value, b1, b2, b3, bs, bp, bm);
-      if (fields != 7 && !(fields == -1 && line.len() > 12))
-        $fatal(1, "stage_model_bench: %s:%0d: seven fields needed", stimulus_path, number);
-      if (b1 > 1 || b2 > 1 || b3 > 1 || bs > 1 || bp > 1 || bm > 1 || b1 < 0 || b2 < 0 || b3 < 0 || bs < 0 || bp < 0 || bm < 0)
-        $fatal(1, "stage_model_bench: %s:%0d: bits must be 0 or 1", stimulus_path, number);
+      words.delete();
+      word = "";
+      for (int i = 0; i < line.len(); i++) begin
+        if (line[i] inside {" ", "\t", "\n", "\r"}) begin
+          if (word.len() > 0) words.push_back(word);
+          word = "";
+        end else begin
+          word = {word, string'(line[i])};
+        end
+      end
+      if (word.len() > 0) words.push_back(word);
+      if (words.size() != 7) $fatal(1, "stage_model_bench: %s:%0d: seven fields needed", stimulus_path, number);
+      void'($sscanf(words[0], "%f", value));
+      foreach (bits[k]) begin
+        if (words[k + 1] != "0" && words[k + 1] != "1")
+          $fatal(1, "stage_model_bench: %s:%0d: bits must be 0 or 1", stimulus_path, number);
+        bits[k] = words[k + 1] == "1";
+      end
       vin = value;
-      {p1, p2, p3, s, dp_in, dm_in} = {b1[0], b2[0], b3[0], bs[0], bp[0], bm[0]};
+      {p1, p2, p3, s, dp_in, dm_in} = {bits[0], bits[1], bits[2], bits[3], bits[4], bits[5]};
       #5 clk = 1'b1;
       #1 $fdisplay(results, "%.9e %0d %0d %0d", residue, code, dp, dm);
       #4 clk = 1'b0;

@@ -251,6 +251,13 @@ def test_model_dither_ratio_and_residue(tmp_path):
     assert float(results[1][0]) == pytest.approx(0.99 * (-0.12 / 1.01 + 0.01 * first), abs=1e-6)
 
 
+def test_garbled_stimulus_fails(tmp_path):
+    parameters = ideal_parameters(tmp_path)
+    assert run_model(tmp_path, parameters, [(0.1, 1, 1, 1, 1, 0, 0)]) is not None
+    assert run_model(tmp_path, parameters, [(0.1, 1, 1, 1, 1, 0, "")]) is None
+    assert run_model(tmp_path, parameters, [(0.1, 1, 1, 1, 2, 0, 0)]) is None
+
+
 def test_model_without_parameter_file_fails(tmp_path):
     assert run_model(tmp_path, None, ideal_rows()) is None
     assert run_model(tmp_path, tmp_path / "missing.txt", ideal_rows()) is None
