@@ -57,7 +57,6 @@ def main():
 
     turns = result["thresholds"]
     fit = result["steps"]
-    values = result["delta"], result["first_tap"]
     print(f"residue_error_pct = {error:.4f}")
     parameters = model.read_parameters(folder / "model_parameters.txt")[0]
     print(f"dither_ratio = {parameters['dither_ratio']:.5f}")
@@ -73,7 +72,7 @@ def main():
     print(f"# steps on the extracted stage: gain {fit['gain']:.5f}, DAC {fit['dac']:.5f} V, s q {fit['dac_delta'] * 1e3:.3f} mV, "
           f"dither {' '.join(f'{step * 1e3:.3f}' for step in fit['dither'])} mV, offset {fit['offset'] * 1e3:.3f} mV, "
           f"fit residual {fit['rms'] * 1e6:.1f} uV rms")
-    print(f"# delta {values[0] * 100:.4f} %, first tap {values[1]:.3g}, capacitance on M {result['summing'] * 1e12:.3f} pF; "
+    print(f"# delta {result['delta'] * 100:.4f} %, first tap {result['first_tap']:.3g}, capacitance on M {result['summing'] * 1e12:.3f} pF; "
           f"open-loop gain " + ", ".join(f"{s:+.2f} V: {a:.0f}" for s, a in result["gain"]))
     print(f"# transistor view: array extracted, rest schematic; noiseless transient; "
           f"CPU {time.process_time() - start:.1f} s in the script and {children():.1f} s in ngspice and the model")

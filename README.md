@@ -54,7 +54,7 @@ The figures come from ngspice. The view is the same for every stage bench: the c
 
 Every row above is met. The subadc and clockgen figures are schematic alone; every other figure has the array extracted. The mismatch rows draw from seed 1 at tt_1v20_27c.
 
-The noise row adds the charge frozen on the summing nodes (kT times the capacitance on M, read by AC at 1 MHz in phase 1) to the .noise of the phase-2 loop read at the next stage's held sample behind its bootstrapped switch, from 1 kHz to 10 GHz, with the next stage's own devices taken out. Mismatch rows are drawn at the typical corner only; the three other corners of a mismatch row are not run. The rows of the calibration, the model and the logic have no bench yet; they, and the parts not built, are listed in signoff/pending.
+The noise row adds the charge frozen on the summing nodes (kT times the capacitance on M, read by AC at 1 MHz in phase 1) to the .noise of the phase-2 loop read at the next stage's held sample behind its bootstrapped switch, from 1 kHz to 10 GHz, with the next stage's own devices taken out. Mismatch rows are drawn at the typical corner only; the three other corners of a mismatch row are not run. The rows of the calibration and the logic have no bench yet; they, and the parts not built, are listed in signoff/pending. The model bench (row model_agreement) was run with `signoff sim` at the four corners after that clean-clone run, and its figures are in doc/notes.md, section Model.
 
 The array's own configuration (signoff/array.toml, `signoff run signoff/array.toml`) runs DRC, LVS and capacitance extraction of the drawn array and holds one row, the extracted mean DAC capacitor over 15 times the mean dither capacitor:
 
@@ -84,6 +84,7 @@ The project needs ngspice 45 with OSDI and d_cosim, Icarus Verilog, Python 3 wit
 | make typ | stage_typ at tt_1v20_27c |
 | make corners CORNER=NAME | stage_typ at that corner |
 | make mc SEED=N | subadc and the array's capacitor ratios over 20 mismatch samples and the OTA offset over 8, from seed N, at tt_1v20_27c |
+| make model | builds the Verilator binaries of the real-number model under build/model/ |
 | make layout | draws the array with Magic into build/layout/array.gds and prints its area |
 | make pex | extracts the drawn array with signoff (signoff extract signoff/array.toml array) |
 | make picture | redraws doc/array.png from the GDS (needs $PYTHON_EXE with the klayout module) |
@@ -142,6 +143,7 @@ A whole `bash .ci/run` on a clean clone of the final commit took 21.6 minutes of
 | cells/ | one hand-written SPICE subcircuit a block; the decoder's small gates are subcircuits of their own in its file |
 | layout/ | the Magic Tcl script that draws the array and its switches, and the script that draws doc/array.png |
 | rtl/ | the dither LFSR and its d_cosim wrapper |
+| model/ | the real-number SystemVerilog stage and the bench that runs it on a stimulus file |
 | benches/ | ngspice decks and the scripts that turn their records into figures; benches/crossings.toml for `make crossings` |
 | bazmdac/ | measurement code: waveform reading, sine fit and SINAD, settling, loop gain, noise, start-up, thresholds, capacitor ratios |
 | tests/ | tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |

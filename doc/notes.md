@@ -200,22 +200,22 @@ The rows below come from the first whole `make crossings`, before the comparator
 
 The model is the real-number stage in model/stage_model.sv, built on the state recursion of the HDC fixed feedback note (Section 4.3) with our capacitor values: Cp is 1 Cu with plate b swung by a full Vref, where the note's is 2 Cu. bazmdac/model.py extracts its parameters at the corner from the capacitor bench (extracted array), a short .op of the reset switches, one whole-stage transient and the phase-2 network at held points. The model bench (benches/model_bench.py) then runs 16 conversions of the whole stage against the model, with the transistors' own decisions (design review, finding 3). Its figures below are from `signoff sim` of the bench with the array extracted and the rest schematic, noiseless.
 
-| corner | residue error, % FS | hold gain | DAC to dither ratio over the capacitors' | where q turns to +1 | CPU, nine gain points |
+| corner | residue error, % FS | hold gain | DAC to dither ratio over the capacitors' | where q turns to +1 | CPU of the bench |
 |---|---|---|---|---|---|
-| tt_1v20_27c | 0.021 | 0.99544 | 1.00023 | 151.5 mV | 2.7 min |
-| ss_1v08_95c | 0.016 | 0.9964 | 1.0001 | 150.5 mV | 3.4 min |
-| ss_1v08_m40c | 0.023 | 0.99609 | 1.0003 | 150.5 mV | 7.5 min |
-| ff_1v32_m40c | 0.017 | 0.99501 | 1.0003 | 152.5 mV | 5.6 min |
+| tt_1v20_27c | 0.021 | 0.99544 | 1.0002 | 151.5 mV | 2.2 min |
+| ss_1v08_95c | 0.016 | 0.9964 | 1.0001 | 150.5 mV | 1.7 min |
+| ss_1v08_m40c | 0.023 | 0.99609 | 1.0003 | 150.5 mV | 3.5 min |
+| ff_1v32_m40c | 0.017 | 0.99501 | 1.0003 | 152.5 mV | 3.1 min |
 
-The record's samples 1 mV apart from 149 to 156 mV put one sample within 0.5 mV of where q turns at every corner. The residues run from -0.33 to +0.42 V.
+The record's samples 1 mV apart from 149 to 156 mV put one sample within 0.5 mV of where q turns at every corner, and its residues run from -0.42 to +0.42 V with both signs. The CPU column is the bench's ngspice time on one core. extract(noise=True), run once outside signoff at tt_1v20_27c on the same netlists, took 93 s of CPU and gave 172.9 uVrms of input-referred noise, against 173.8 from the noise bench.
 
-- The first model bench gave 0.168% FS at tt_1v20_27c against 0.2, and the step fit on the extracted stage showed the input, DAC and dither steps all 0.5% below what the capacitors and the open-loop gain give (stage gain 1.9878 against 1.9975). The model matched the voltage across the next stage's capacitors within 0.13 mV until that stage's own bootstrapped switches opened, 0.2 ns after ph2 fell. Their charge then lands on its floating plates and moves the voltage across its capacitors by -0.45% of the residue (0.41735 to 0.41547 V in one conversion), while the charge on its plate a stays. That is the sample the stage benches and the backend codes read, so the model now scales its residue by a hold gain, the slope of the held sample against the output the next stage tracked 0.2 ns before ph2 fell, taken on the 12 step conversions. With it the figure is 0.021% at tt_1v20_27c. The stage itself is unchanged, because the error belongs to the bench's copy of the next stage and the fitted weights of the SINAD benches take it up.
+- The first model bench gave 0.168% FS at tt_1v20_27c against 0.2, and the step fit on the extracted stage showed the input, DAC and dither steps all 0.5% below what the capacitors and the open-loop gain give (stage gain 1.9878 against 1.9975). In the conversion with the largest error (vin 0.149 V) the model matched the voltage across the next stage's capacitors within 0.13 mV until that stage's own bootstrapped switches opened, 0.2 ns after ph2 fell. Their charge then lands on its floating plates and moves the voltage across its capacitors by -0.45% of the residue (0.41735 to 0.41547 V in one conversion), while the charge on its plate a stays. That is the sample the stage benches and the backend codes read, so the model now scales its residue by a hold gain, the slope of the held sample against the output the next stage tracked 0.2 ns before ph2 fell, taken on the 12 step conversions. With it the figure is 0.021% at tt_1v20_27c. The stage itself is unchanged, because the error belongs to the bench's copy of the next stage and the fitted weights of the SINAD benches take it up.
 - The held operating point of the phase-2 network needed source stepping for every operating point at ss_1v08_m40c, where nine gain points cost 392 s of CPU and the whole bench 7.5 minutes. The gain is now taken at five swings (-0.6 to +0.6 V), and the held point is printed and checked at the two ends only, because every AC run solves its own operating point.
 - The network is solved without a transient of its own: the whole-stage run ends on an idle conversion with the network's bits (dither 1 0 1, s = 1, q = 0), and the values at the end of its phase 2 are held for the network. The input common mode and the tail current of the held point stay within 2% of the transient's at both ends of the swing, as the small-signal benches require.
-- The reset residues are largest at ss_1v08_m40c, where the DAC capacitors' VCM switches have 1.7 kohm and leave 5.3e-5, and the dither capacitors' 3.7e-6. Elsewhere they are below 1e-7. The first delayed-dither tap is therefore at most 4e-6 of the dither weight (ss_1v08_m40c), as design review finding 8 expects.
+- The reset residues are largest at ss_1v08_m40c, where the DAC capacitors' VCM switches have 1.7 kohm and leave 5.3e-5, and the dither capacitors' 3.7e-6. At ss_1v08_95c they are at most 5.9e-7, and at the two other corners below 1e-14. The first delayed-dither tap is therefore at most 4e-6 of the dither weight (ss_1v08_m40c), as design review finding 8 expects.
 
 ## Planted fault
 
 - The first run of the planted fault late_handover did not fail the clock order row although the hand-over lead went to -84 to -203 ps. The clock bench built its list of margins with ngspice's compose, which reads '82.7 -84.5' as a subtraction and so hid every negative margin. The bench now fills its vectors element by element, and the fault fails the row (-128 ps at tt_1v20_27c).
 - The planted layout fault dither_on_dac writes the first dither unit of the map's middle row as a CD+ unit. LVS of the array's own configuration catches it: the first dither group has no capacitor on either side, and CD+ has one unit too many.
-- The planted fault dac_choice wires the latched s instead of its complement to the CD- drive, so both DAC capacitors serve a nonzero decision when s = 1 and neither does when s = 0. The step fit then finds a DAC step that depends on s, while the model takes CD+ and CD- from the capacitor bench. FAULT_FIGURES
+- The planted fault dac_choice wires the latched s instead of its complement to the CD- drive, so both DAC capacitors serve a nonzero decision when s = 1 and neither does when s = 0. The step fit then finds a DAC step that depends on s (0.597 V of s q at tt_1v20_27c), while the model takes CD+ and CD- from the capacitor bench. On a patched copy the model bench gave 49.7% FS at tt_1v20_27c and 49.8% at ss_1v08_m40c against 0.2; the two other corners were not run with the fault. The stage benches fit a weight for s q, so their SINAD would take up such a step; they were not run with the fault.
