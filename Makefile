@@ -7,7 +7,7 @@ RTL     := rtl/dither_lfsr.sv rtl/dither_cosim.sv
 
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: typ corners mc crossings test rtl layout pex picture cal datasheet
+.PHONY: typ corners mc crossings test rtl model layout pex picture cal datasheet
 
 # LOGIC FOR D_COSIM
 rtl: build/rtl/dither
@@ -15,6 +15,18 @@ rtl: build/rtl/dither
 build/rtl/dither: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
+
+# VERILATOR BUILDS
+# -Os is Verilator's default; -O2 runs the calibration testbench about a quarter faster.
+VERILATOR   := verilator -Wno-fatal -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2"
+CALIBRATION := benches/calibration_tb.sv model/stage_model.sv rtl/calibration.sv rtl/dither_lfsr.sv benches/calibration_main.cpp
+
+model: build/model/calibration
+
+build/model/calibration: $(CALIBRATION)
+	mkdir -p build/model
+	$(VERILATOR) --cc --exe --build --top-module calibration_tb -Mdir build/model/calibration_obj -o ../calibration $(CALIBRATION) > build/model/calibration.log 2>&1 \
+		|| { tail -n 30 build/model/calibration.log; exit 1; }
 
 # LAYOUT
 # Magic prints a line for every placed instance; its log is kept and only the area is shown.
@@ -53,7 +65,7 @@ crossings: rtl layout
 	signoff sim benches/crossings.toml clockgen subadc capacitors ota loop noise settling thresholds startup \
 		--corner $(CROSSINGS) --out build/crossings
 
-test: rtl layout
+test: rtl model layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/array.toml
 	signoff run $(CONFIG)
