@@ -16,6 +16,12 @@ build/rtl/dither: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
 
+COSIM   := rtl/calibration_cosim.sv rtl/calibration.sv rtl/dither_lfsr.sv
+
+build/rtl/calibration: $(COSIM)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(COSIM)
+
 # VERILATOR BUILDS
 # -Os is Verilator's default; -O2 runs the calibration testbench about a quarter faster.
 VERILATOR   := verilator -Wno-fatal -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2"
@@ -72,7 +78,15 @@ test: rtl model layout
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-# NOT BUILT YET
-cal datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+# CALIBRATION
+# The logic with the transistor stage in d_cosim for 24 conversions, then the model with the logic
+# to convergence; both at typical and without mismatch.
+cal: rtl model layout build/rtl/calibration
+	signoff sim benches/cal.toml calibration_cosim --corner tt_1v20_27c --out build/cal/cosim
+	@grep -h "calibration" build/cal/cosim/spec/calibration_cosim/tt_1v20_27c/run.log | tail -n 8
+	signoff sim $(CONFIG) calibration --corner tt_1v20_27c --samples 0 --out build/cal/model
+
+# DATASHEET
+# From the last signoff run of $(CONFIG), which must have run every bench.
+datasheet: layout
+	$(PYTHON) doc/datasheet.py
