@@ -72,7 +72,7 @@ Outside CI, `make crossings` ran each block's shortest bench at the corners that
 
 ## Getting started
 
-The project needs ngspice 45 with OSDI and d_cosim, Icarus Verilog, Python 3 with NumPy and pytest, Magic with the kit's technology files (it draws the array), and `signoff`, the project's sign-off tool, installed on the machine; signoff runs the DRC, LVS and extraction of the array. On a fresh machine:
+The project needs ngspice 45 with OSDI and d_cosim, Icarus Verilog, Python 3 with NumPy, pytest and matplotlib, Verilator 5.046, Magic with the kit's technology files (it draws the array), and `signoff`, the project's sign-off tool, installed on the machine; signoff runs the DRC, LVS and extraction of the array. On a fresh machine:
 
     python3 -m pip install -r requirements.txt && make typ
     make test
@@ -89,7 +89,9 @@ The project needs ngspice 45 with OSDI and d_cosim, Icarus Verilog, Python 3 wit
 | make picture | redraws doc/array.png from the GDS (needs $PYTHON_EXE with the klayout module) |
 | make crossings | the block benches at the crossing corners of benches/crossings.toml, outside CI |
 | make test | the tests, then signoff run on both configurations |
-| make cal, datasheet | not built yet; they stop with a message |
+| make model | builds the Verilator testbench of the calibration into build/model/ |
+| make cal | the calibration logic with the transistor stage in d_cosim for 24 conversions at tt_1v20_27c (benches/cal.toml), printing its partial correlations, then the calibration bench at tt_1v20_27c without mismatch |
+| make datasheet | doc/datasheet.md and its plots from the last `signoff run` of signoff/bazmdac.toml (needs matplotlib) |
 
 ## Ports
 

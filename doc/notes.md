@@ -133,6 +133,11 @@ The other benches that hold the array ran once on the extracted view at tt_1v20_
 
 - The noise bench's phase-1 AC finds no operating point at ss_1v08_95c on the schematic array, with or without the wire estimates and with the deck from before the unit probe alike: gmin stepping, source stepping and the transient operating point all fail, so the run gives no figure. With the extracted array the same deck converges (176.0 uVrms). The cause has not been found; the 175.4 uVrms of the schematic comes from an earlier run of the bench.
 
+- The calibration bench runs the model with the logic in Verilator. With the clock made by a delay in the testbench, Verilator's timing scheduler took about a third of the run time, so benches/calibration_main.cpp toggles the clock instead and the testbench has no delays. The build uses -O2 rather than Verilator's default -Os, which took about a third longer.
+- The first delayed-dither tap is near zero, because every capacitor is reset for 24 ns (design review, finding 8), so its error is not taken relative to the tap alone. The bench prints 100 |estimate - tap| / max(|tap|, 3 sigma), where tap is the model's own first tap from its capacitor values and residues, and sigma is the spread of an estimate averaged over the three dither bits: the rms backend code over the calibration divided by the dither weight and by the square root of three times the number of conversions. The testbench keeps the code's sum of squares over the same window as the logic.
+- The calibration record is 16384 conversions with 1559 sine periods (1.903 MHz). 1559 is prime, so the sine takes exactly one bin and no window is applied. SNDR counts every bin but DC and the signal's, and SFDR is the signal over the largest of them. The testbench also rebuilds the output with the nominal weights (4096 codes for q, 4096/15 for each dither bit and no delta), which gives the spectrum before calibration.
+- In make cal the backend code of the d_cosim window is made in the deck from the next stage's held sample, one behavioural source a bit into adc_bridges with a single threshold. The next stage holds conversion n from ph2's fall until phase 2 of conversion n+1 starts, after CLK rises, so the code is steady when the logic reads it on that rise. The post script checks this: it compares the code just before each CLK rise with the one quantized from the held sample 3 ns after ph2's fall, and fails on any difference.
+
 ## Input-referred noise (row input_noise)
 
 The first stage gave 201.5 uVrms at tt_1v20_27c and 216.3 uVrms at ss_1v08_95c against 200 (noise bench, schematic), with the phase-2 noise integrated at the OTA output up to 10 GHz and 4.2 to 7.6 pF on each summing node, most of the OTA's share of it Cf multiplied by the phase-1 diode reset. The bench now reads the phase-2 noise at the next stage's held sample, behind its real switches, and takes out the next stage's own noise. The sampled part is still kT times the capacitance on M, read at 1 MHz in phase 1, referred to the input through Cx.
