@@ -5,7 +5,7 @@ import pathlib
 import numpy as np
 
 ESTIMATES = ("done", "conversions", "record", "periods", "weight", "weight_valid", "delta", "delta_valid",
-             "tap", "tap_valid", "tap_spread")
+             "tap", "tap_applied", "tap_spread")
 TAP_SPREADS = 3     # the tap counts as zero within three times its estimate's spread
 
 

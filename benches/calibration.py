@@ -56,7 +56,7 @@ def main():
     print(f"sfdr_db = {spectrum.sfdr_db(corrected, periods, length):.2f}")
     print(f"tap_error_pct = {tap_error:.1f}")
     print(f"# model, seed {seed}: delta {values['delta']:.3e} from the capacitor bench, estimate {estimates['delta']:.3e}; "
-          f"tap {values['first_tap']:.3e}, estimate {estimates['tap']:.3e} (valid {int(estimates['tap_valid'])}), "
+          f"tap {values['first_tap']:.3e}, estimate {estimates['tap']:.3e} (applied {int(estimates['tap_applied']):03b}), "
           f"spread {estimates['tap_spread']:.2e}; dither weight {estimates['weight']:.3f} codes")
     print(f"# before calibration (nominal weights): sndr {spectrum.sndr_db(uncorrected, periods, length):.2f} dB, "
           f"sfdr {spectrum.sfdr_db(uncorrected, periods, length):.2f} dB; {length} conversions, {periods} periods, no window")

@@ -45,26 +45,29 @@ module calibration_tb #(
   // CALIBRATION LOGIC
   // The estimate ports and their scaling are the logic's own; these conversions are the one place
   // that depends on them.
-  logic signed [31:0] weight_port, delta_port, tap_port;
-  logic weight_valid, delta_valid, tap_valid, done;
-  logic signed [15:0] corrected;
+  logic signed [23:0] gain, delta, tap1, tap2, tap3, corrected;
+  logic [2:0] tap_applied;
+  logic gain_valid, delta_valid, done;
 
   calibration #(.CYCLES_LOG2(CYCLES_LOG2)) logic_core (
     .clk, .rst_n, .code, .dp, .dm, .p1, .p2, .p3, .s,
-    .dither_weight(weight_port), .delta(delta_port), .tap(tap_port),
-    .weight_valid, .delta_valid, .tap_valid, .done, .corrected
+    .gain, .delta, .tap1, .tap2, .tap3, .tap_applied, .gain_valid, .delta_valid, .done, .corrected
   );
 
   function automatic real weight_codes();
-    return real'(weight_port) / 65536.0;
+    return real'(gain) / 256.0 / 15.0;   // gain is 15 dither weights, codes x 2^8
   endfunction
 
   function automatic real delta_value();
-    return real'(delta_port) / 1073741824.0;
+    return real'(delta) / 16777216.0;
   endfunction
 
   function automatic real tap_value();
-    return real'(tap_port) / 1073741824.0;
+    return (real'(tap1) + real'(tap2) + real'(tap3)) / 3.0 / 16777216.0;
+  endfunction
+
+  function automatic real corrected_codes();
+    return real'(corrected) / 256.0;
   endfunction
 
   // OWN CORRELATIONS
@@ -134,9 +137,9 @@ module calibration_tb #(
       finished <= sample;
       weight = real'(sum_dither) / (3.0 * real'(products));
       $fwrite(estimate_file, "done 1\nconversions %0d\nrecord %0d\nperiods %0d\n", products, RECORD, PERIODS);
-      $fwrite(estimate_file, "weight %.6f\nweight_valid %0d\n", weight_codes(), weight_valid);
+      $fwrite(estimate_file, "weight %.6f\nweight_valid %0d\n", weight_codes(), gain_valid);
       $fwrite(estimate_file, "delta %.6e\ndelta_valid %0d\n", delta_value(), delta_valid);
-      $fwrite(estimate_file, "tap %.6e\ntap_valid %0d\n", tap_value(), tap_valid);
+      $fwrite(estimate_file, "tap %.6e\ntap_applied %0d\n", tap_value(), tap_applied);
       $fwrite(estimate_file, "bench_weight %.6f\n", weight);
       $fwrite(estimate_file, "code_rms %.3f\n", $sqrt(sum_square / real'(products)));
       $fwrite(estimate_file, "tap_spread %.6e\n", $sqrt(sum_square / real'(products)) / (weight * $sqrt(3.0 * real'(products))));
@@ -146,7 +149,7 @@ module calibration_tb #(
     // Skip a few conversions after done, so the corrected code has left the logic's pipeline.
     if (finished >= 0 && sample > finished + 4 && recorded < RECORD) begin
       uncorrected = real'(code_value) + q * LSB_CODES - LSB_CODES / 15.0 * dither_sum(bits_now);
-      $fwrite(record_file, "%0d %.4f\n", corrected, uncorrected);
+      $fwrite(record_file, "%.4f %.4f\n", corrected_codes(), uncorrected);
       recorded <= recorded + 1;
       if (recorded + 1 == RECORD) begin
         $fclose(record_file);
