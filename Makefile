@@ -4,7 +4,6 @@ SEED    ?= 1
 PYTHON  ?= python3
 
 RTL     := rtl/dither_lfsr.sv rtl/dither_cosim.sv
-VERILATOR := verilator --binary --timing -j 2 -Wno-fatal
 
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -17,12 +16,27 @@ build/rtl/dither: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
 
-# VERILATOR BINARIES
-model: build/model/stage_model_bench
+COSIM   := rtl/calibration_cosim.sv rtl/calibration.sv rtl/dither_lfsr.sv
+
+build/rtl/calibration: $(COSIM)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(COSIM)
+
+# VERILATOR BUILDS
+# -Os is Verilator's default; -O2 runs the calibration testbench about a quarter faster.
+VERILATOR   := verilator -Wno-fatal -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2"
+CALIBRATION := benches/calibration_tb.sv model/stage_model.sv rtl/calibration.sv rtl/dither_lfsr.sv benches/calibration_main.cpp
+
+model: build/model/stage_model_bench build/model/calibration
 
 build/model/stage_model_bench: model/stage_model.sv model/stage_model_bench.sv
 	mkdir -p build/model
-	$(VERILATOR) --top-module stage_model_bench -Mdir build/model/stage_model_bench.obj -o ../stage_model_bench $^
+	$(VERILATOR) --binary --timing -j 2 --top-module stage_model_bench -Mdir build/model/stage_model_bench.obj -o ../stage_model_bench $^
+
+build/model/calibration: $(CALIBRATION)
+	mkdir -p build/model
+	$(VERILATOR) --cc --exe --build --top-module calibration_tb -Mdir build/model/calibration_obj -o ../calibration $(CALIBRATION) > build/model/calibration.log 2>&1 \
+		|| { tail -n 30 build/model/calibration.log; exit 1; }
 
 # LAYOUT
 # Magic prints a line for every placed instance; its log is kept and only the area is shown.
@@ -68,7 +82,15 @@ test: rtl model layout
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-# NOT BUILT YET
-cal datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+# CALIBRATION
+# The logic with the transistor stage in d_cosim for 24 conversions, then the model with the logic
+# to convergence; both at typical and without mismatch.
+cal: rtl model layout build/rtl/calibration
+	signoff sim benches/cal.toml calibration_cosim --corner tt_1v20_27c --out build/cal/cosim
+	@grep -h "calibration" build/cal/cosim/spec/calibration_cosim/tt_1v20_27c/run.log | tail -n 8
+	signoff sim $(CONFIG) calibration --corner tt_1v20_27c --samples 0 --out build/cal/model
+
+# DATASHEET
+# From the last signoff run of $(CONFIG), which must have run every bench.
+datasheet: layout
+	$(PYTHON) doc/datasheet.py
