@@ -7,14 +7,32 @@ RTL     := rtl/dither_lfsr.sv rtl/dither_cosim.sv
 
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: typ corners mc crossings test rtl layout pex picture cal datasheet
+.PHONY: typ corners mc crossings test rtl model layout pex picture cal datasheet
 
 # LOGIC FOR D_COSIM
-rtl: build/rtl/dither
+rtl: build/rtl/dither build/rtl/reset_bench
 
 build/rtl/dither: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
+
+# Icarus warns that it makes some always_comb blocks sensitive to whole vectors; that is harmless here.
+build/rtl/reset_bench: rtl/dither_lfsr.sv rtl/calibration.sv benches/reset_bench.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^ 2> build/rtl/reset_bench.log || { cat build/rtl/reset_bench.log; exit 1; }
+
+# VERILATOR BINARIES
+# Built here, never in a run folder, so a bench only runs them.
+VERILATOR   := verilator --binary --timing --timescale 1ns/1ps -O3 -Wno-fatal --x-assign unique --x-initial unique
+MODEL       := model/stage_model.sv
+CALIBRATION := rtl/dither_lfsr.sv rtl/calibration.sv
+
+model: build/model/logic_bench
+
+build/model/logic_bench: $(MODEL) $(CALIBRATION) benches/logic_bench.sv
+	mkdir -p build/model
+	$(VERILATOR) --top-module logic_bench --Mdir build/model/logic_bench.d -o logic_bench $^
+	cp build/model/logic_bench.d/logic_bench $@
 
 # LAYOUT
 # Magic prints a line for every placed instance; its log is kept and only the area is shown.
