@@ -64,3 +64,19 @@ def test_period_is_not_short():
     bits = lfsr.sequence(2 ** 16)
     state = bits[:31].tobytes()
     assert all(bits[k:k + 31].tobytes() != state for k in range(1, 2 ** 16 - 31))
+
+
+def test_calibration_wrapper_packs_the_lfsr_bits(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    binary = tmp_path / "bench"
+    sources = ["rtl/dither_lfsr.sv", "rtl/calibration.sv", "rtl/calibration_cosim.sv", "tests/cases/cosim_bench.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / name) for name in sources],
+                   check=True, capture_output=True)
+    lines = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout.split()
+    words = [line for line in lines if len(line) == 4 and set(line) <= {"0", "1"}]
+    assert len(words) == 300
+    reference = lfsr.outputs(300)
+    for cycle, word in enumerate(words, start=1):
+        expected = "".join(str(reference[name][cycle]) for name in ("p1", "p2", "p3", "s"))
+        assert word == expected, f"cycle {cycle}"
