@@ -51,12 +51,12 @@ The plan went through two reviews that worked from the specification and the pla
      - Every capacitor is reset for 24 ns, so the first delayed dither tap is near zero and its 20% stretch row divides by almost nothing.
      - major
      - The logic applies the tap only above three times its estimation spread; the calibration bench avoids the division by zero.
-     - not built yet (logic and calibration bench)
+     - logic bench, cases ``zero_tap`` (never applied) and ``dither_memory`` (applied when present); the calibration bench is not built yet
    * - 9
      - With an idle input every decision is 0 and delta is 0/0.
      - major
      - The logic counts cycles with q not 0 and reports which estimates are valid.
-     - not built yet (logic bench)
+     - logic bench, case ``idle_step``
    * - 10
      - 0.1% settling of a two-pole loop at 60 degrees needs 7.9 / wu, not 7, so the margin in the 25 ns phase is 4.6 ns.
      - minor
@@ -76,7 +76,7 @@ The plan went through two reviews that worked from the specification and the pla
      - With CD+ and CD- nominally equal no bench tests the DAC choice or the scale of the delta estimate; an estimator returning delta / 2 passes.
      - major
      - Add a model and calibration case with CD+ one Cu larger on both sides (delta near 3%), both s at q = +1 and -1, estimate held to 10%.
-     - not built yet (model and calibration benches)
+     - logic bench, case ``dac_mismatch`` (the logic around the model); the calibration bench is not built yet
    * - 14
      - Phase 1 reset each output to the driver Vgs with the common-mode sense cut off, so at ss_1v08_m40c the output common mode was still moving at 4 to 8 mV/ns when ph2 fell. The benches' next stage, a transmission gate near mid-rail, turned that into up to 12 mV of static residue error (function row 40.1 dB at ss_1v08_m40c, 55.2 dB at ss_1v08_95c), which the full-scale settling steps could not see.
      - critical

@@ -1,6 +1,6 @@
 # bazmdac
 
-bazmdac is the first residue stage of a 12-bit, 20 MS/s pipelined ADC on IHP SG13G2, built with sg13_lv devices for 1.08 to 1.32 V and -40 to 95 C. It samples a 1 Vpp differential input, resolves 1.5 bits with two StrongARM comparators and amplifies the residue by two in a fixed-feedback switched-capacitor MDAC. Two equal DAC capacitors both stay on the summing node, and a pseudo-random bit s picks the one that serves a nonzero decision, while three dither capacitors inject Vref/15 each. A start-up calibration is to measure the stage gain and the DAC mismatch by correlating the backend codes with these bits; it is not built yet.
+bazmdac is the first residue stage of a 12-bit, 20 MS/s pipelined ADC on IHP SG13G2, built with sg13_lv devices for 1.08 to 1.32 V and -40 to 95 C. It samples a 1 Vpp differential input, resolves 1.5 bits with two StrongARM comparators and amplifies the residue by two in a fixed-feedback switched-capacitor MDAC. Two equal DAC capacitors both stay on the summing node, and a pseudo-random bit s picks the one that serves a nonzero decision, while three dither capacitors inject Vref/15 each. A start-up calibration logic measures the stage gain, the DAC mismatch and the first delayed dither taps by correlating the backend codes with these bits, and corrects the codes (doc/calibration.md).
 
 ```
             phi1: track                            phi2: amplify
@@ -141,8 +141,9 @@ A whole `bash .ci/run` on a clean clone of the final commit took 21.6 minutes of
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; the decoder's small gates are subcircuits of their own in its file |
 | layout/ | the Magic Tcl script that draws the array and its switches, and the script that draws doc/array.png |
-| rtl/ | the dither LFSR and its d_cosim wrapper |
+| rtl/ | the dither LFSR, the calibration logic and their d_cosim wrappers |
 | benches/ | ngspice decks and the scripts that turn their records into figures; benches/crossings.toml for `make crossings` |
+| flow/ | the OpenROAD flow script of the calibration logic, its configuration and constraints |
 | bazmdac/ | measurement code: waveform reading, sine fit and SINAD, settling, loop gain, noise, start-up, thresholds, capacitor ratios |
 | tests/ | tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
