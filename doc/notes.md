@@ -196,7 +196,14 @@ The rows below come from the first whole `make crossings`, before the comparator
 - The comparators' threshold spread grows from 12 mV sigma at tt_1v20_27c to 17 to 19 mV with fast transistors, so 3 sigma reaches 63.6 mV (upper, ff_1v08_95c) and -62.5 mV (lower, ff_1v32_m40c_wcs) against the 50 mV budget; the locked rows draw mismatch at tt_1v20_27c only, where they are met. The plan's redundancy allows 90 mV before the residue with full dither leaves the backend's range, so these thresholds take most of the margin kept for the OTA offset. The rail-switched units (Comparator and sub-ADC) brought the worst to -40.9 mV at ff_1v32_m40c_wcs in a run of the subadc bench at the two fast crossings, but were not kept.
 - Two more figures miss their limits where fast transistors meet the low supply and high temperature, and stand in signoff/pending. The OTA's DC gain is 58.0 dB at ff_1v08_95c against 60, and the noise there is 206.1 uVrms against 200. The operating point of the OTA bench there (one-off run with the device values printed) shows the cause of the gain: the first-stage outputs sit at the output drivers' gate-source voltage, only 0.294 V with fast transistors at 95 C, and the NMOS cascode and load below them need more. The cascode runs in triode (0.109 V across it against 0.181 V of saturation voltage, gds 2.3 mS against gm 6.6 mS) and the loads sit at the edge (0.185 against 0.191 V). The remedy is more room at that node, for instance narrower output drivers that need more gate voltage, or lower-saturation loads; it moves the output pole and the slow-corner headroom, so it needs every corner run again and is left for a later change. The noise miss has not been analysed; the loads' noise reaching the output through a cascode in triode is the first suspect.
 
+## Calibration logic
+
+- The first cut of the calibration logic synthesises to 16,863 cells (207,000 um2, 1,125 flip-flops) on the typical library, far more than a correlator needs. Most of it is the sum of code squared with its digit-by-digit root, five saturations at the divider's output, the 50-bit divider and a wide correction path. The stock flow (flow/run.sh, NUM_CORES=2) spent 380 s of CPU up to global routing, 228 s of it in global routing, and detailed routing then ran 18 CPU minutes with 5,676 violations left after its first pass. That run was stopped, so no slack or violation figure exists yet, against a budget of about 10 core-minutes. The next cut shares one saturation at the divider, narrows the divider and the sum of squares, and checks the track and layer settings of flow/config.mk against the congestion report before the flow is run again.
+- The flow's report_worst_slack has no corner option in this OpenROAD, so flow/report.tcl loads one library a session and is run once for each corner. That also keeps each corner's clock latency its own.
+- The reset test first missed a register without a reset whose value is overwritten on the first clock, because the check started on the edge that released reset. It does catch registers that keep state: a copy with the weight registers left unreset gave unknown_outputs = 1 (the corrected code).
+
 ## Planted fault
 
 - The first run of the planted fault late_handover did not fail the clock order row although the hand-over lead went to -84 to -203 ps. The clock bench built its list of margins with ngspice's compose, which reads '82.7 -84.5' as a subtraction and so hid every negative margin. The bench now fills its vectors element by element, and the fault fails the row (-128 ps at tt_1v20_27c).
+- The planted logic fault code_paired_late pairs each code with the bits of the conversion before it. On a patched copy built against a stand-in of the stage model, the logic bench gave failures = 23 (every case fails its gain, delta or tap checks), and 0 on the clean copy.
 - The planted layout fault dither_on_dac writes the first dither unit of the map's middle row as a CD+ unit. LVS of the array's own configuration catches it: the first dither group has no capacitor on either side, and CD+ has one unit too many.
