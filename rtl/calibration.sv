@@ -26,14 +26,14 @@ module calibration #(
 );
 
   localparam int L  = CYCLES_LOG2;
-  localparam int AW = L + 14;                         // code correlations, signed
-  localparam int SW = L + 26;                         // sum of code squared, unsigned, even
-  localparam int DW = (L + 22 > 50) ? L + 22 : 50;    // divider operands and quotient
-  localparam int CW = L + 1;                          // cycle counts
+  localparam int AW = L + 14;                  // code correlations, signed; 2^L terms of at most 4096
+  localparam int SW = L + 13;                  // rounded squares, unsigned; 2^L terms of at most 4096
+  localparam int CW = L + 1;                   // cycle counts
+  localparam int VW = (L + 1 > 25) ? L + 1 : 25;   // divisor
+  localparam int QW = 23;                      // quotient, the magnitude of a 24-bit estimate
 
-  localparam logic signed [23:0] GAIN_NOMINAL   = 24'sd1048576;   // 4096 codes, stage gain 1
-  localparam logic signed [23:0] WEIGHT_NOMINAL = 24'sd69905;     // 4096 / 15 codes
-  localparam logic signed [23:0] LIMIT          = 24'sh7FFFFF;
+  localparam logic [22:0]        GAIN_NOMINAL   = 23'd1048576;   // 4096 codes, stage gain 1
+  localparam logic signed [21:0] WEIGHT_NOMINAL = 22'sd69905;    // 4096 / 15 codes
 
   if (LATENCY < 1 || LATENCY > 7) begin : gen_latency_check
     $error("calibration: LATENCY out of range");
@@ -66,18 +66,28 @@ module calibration #(
   logic signed [1:0] q;
   assign q = (dp && !dm) ? 2'sd1 : (dm && !dp) ? -2'sd1 : 2'sd0;
 
-  logic signed [AW-1:0] code_wide;
-  assign code_wide = AW'(code);
+  // Plus or minus the code as one adder input and a carry, so each accumulator is one adder.
+  logic [AW-1:0] code_wide, code_flipped;
+  assign code_wide    = AW'(code);
+  assign code_flipped = ~code_wide;
 
-  logic [25:0] code_square;
-  assign code_square = 26'(code * code);
+  // Upper bound of code squared in units of 4096: |code| rounded up to 8 codes, squared, rounded up
+  // to 64. It overstates the spread of a tap by one or two percent at the smallest residues, which
+  // keeps the tap test on the safe side.
+  logic [11:0] code_ones;
+  logic [9:0]  code_eighths;
+  logic [19:0] eighths_square;
+  logic [12:0] square_units;
 
-  function automatic logic signed [AW-1:0] signed_by(input logic signed [AW-1:0] value, input logic bit_high);
-    return bit_high ? value : -value;
-  endfunction
+  always_comb begin
+    code_ones      = code[12] ? ~code[11:0] : code[11:0];
+    code_eighths   = 10'(code_ones >> 3) + 10'(code[12] || (code_ones[2:0] != 0));
+    eighths_square = code_eighths * code_eighths;
+    square_units   = 13'(eighths_square >> 6) + 13'(eighths_square[5:0] != 0);
+  end
 
   // CONTROL
-  typedef enum logic [2:0] {PRIME, ACCUMULATE, ROOT, DIVIDE, UPDATE} state_t;
+  typedef enum logic [2:0] {PRIME, ACCUMULATE, LOAD, DIVIDE, UPDATE} state_t;
   state_t state;
 
   logic [CW-1:0] cycles, q_cycles;
@@ -90,6 +100,8 @@ module calibration #(
   logic signed [AW-1:0] tap_sum    [3];
   logic signed [AW-1:0] dac_sum;
   logic        [SW-1:0] square_sum;
+  logic                 dac_positive;
+  assign dac_positive = bits_now[0] == (q > 0);
 
   always_ff @(posedge clk) begin
     if (!rst_n || state == UPDATE) begin
@@ -103,110 +115,129 @@ module calibration #(
       q_cycles   <= '0;
     end else if (state == ACCUMULATE && !window_full) begin
       for (int j = 0; j < 3; j++) begin
-        weight_sum[j] <= weight_sum[j] + signed_by(code_wide, bits_now[3 - j]);
-        tap_sum[j]    <= tap_sum[j] + signed_by(code_wide, bits_before[3 - j]);
+        weight_sum[j] <= weight_sum[j] + (bits_now[3 - j] ? code_wide : code_flipped) + AW'(!bits_now[3 - j]);
+        tap_sum[j]    <= tap_sum[j] + (bits_before[3 - j] ? code_wide : code_flipped) + AW'(!bits_before[3 - j]);
       end
       if (q != 0) begin
-        dac_sum  <= dac_sum + signed_by(code_wide, bits_now[0] == (q > 0));
+        dac_sum  <= dac_sum + (dac_positive ? code_wide : code_flipped) + AW'(!dac_positive);
         q_cycles <= q_cycles + 1'b1;
       end
-      square_sum <= square_sum + SW'(code_square);
+      square_sum <= square_sum + SW'(square_units);
       cycles     <= cycles + 1'b1;
     end
   end
 
   // WINDOW AVERAGES, CODES x 2^8
-  logic signed [23:0] weight_avg [3];
-  logic signed [23:0] tap_avg    [3];
-  logic signed [25:0] gain_sum;
-  logic signed [23:0] gain_avg;
+  logic signed [21:0] weight_avg [3];
+  logic signed [21:0] tap_avg    [3];
+  logic signed [25:0] weight_total;
+  logic [22:0]        gain_avg;        // 15 W, saturated, 0 where W is not positive
+  logic               gain_positive;
 
   always_comb begin
     for (int j = 0; j < 3; j++) begin
-      weight_avg[j] = 24'(weight_sum[j] >>> (L - 8));
-      tap_avg[j]    = 24'(tap_sum[j] >>> (L - 8));
+      weight_avg[j] = 22'(weight_sum[j] >>> (L - 8));
+      tap_avg[j]    = 22'(tap_sum[j] >>> (L - 8));
     end
-    gain_sum = 26'(5) * (26'(weight_avg[0]) + 26'(weight_avg[1]) + 26'(weight_avg[2]));
-    gain_avg = (gain_sum > 26'(LIMIT)) ? LIMIT : (gain_sum < 26'sd1) ? 24'sd0 : 24'(gain_sum);
+    weight_total  = 26'(weight_avg[0]) + 26'(weight_avg[1]) + 26'(weight_avg[2]);
+    gain_positive = weight_total > 0;
+    gain_avg      = !gain_positive ? '0 : (weight_total > 26'sd1677721) ? '1 : 23'((weight_total <<< 2) + weight_total);
   end
 
-  // SQUARE ROOT OF THE SUM OF CODE SQUARED
-  // Digit by digit, one result bit a cycle.
-  logic [SW-1:0] root_rest, root_value, root_bit;
+  // D in sign and magnitude, codes x 2^8, of this window and of the last one with enough decisions.
+  // Its magnitude is at most 2^20 because no code exceeds 4096.
+  logic [20:0] dac_magnitude_new, dac_magnitude_kept;
+  logic        dac_negative_new, dac_negative_kept;
 
   // SEQUENTIAL DIVIDER
-  // Restoring, one quotient bit a cycle, on magnitudes.
-  logic [DW-1:0] divisor, remainder, quotient;
-  logic [7:0]    divide_count;
-  logic [2:0]    job;          // 0: dac step, 1: delta, 2 to 4: taps
-  logic [1:0]    tap_index;
-  assign tap_index = 2'(job - 3'd2);
-  logic [DW:0]   trial;
-  assign trial = {remainder[DW-2:0], quotient[DW-1]} - {1'b0, divisor};
+  // Restoring, one quotient bit a cycle, on magnitudes. A job loads the dividend's upper part into
+  // the remainder and its lower QW bits into the quotient register; an upper part not below the
+  // divisor means a quotient of 2^QW or more, which saturates.
+  //   job 0      D = -sum(code s q) 2^8 / N_q                 codes x 2^8
+  //   job 1      delta = |D| 2^24 / (15 W)
+  //   job 2 + 2j tap test: 9 S / |T_j| against |T_j|, both scaled by 2^(2 (12 - L)) and 2^(12 - L)
+  //   job 3 + 2j tap_j = 15 |T_j| 2^24 / (15 W)
+  // Magnitudes are ones' complements, one unit of the sum low for a negative sum, and a negative
+  // result is the ones' complement of its magnitude; both stay far below the resolution.
+  logic [VW-1:0]  remainder;
+  logic [QW-1:0]  quotient;
+  logic [VW-1:0]  divisor;
+  logic           overflow;
+  logic [4:0]     divide_count;
+  logic [2:0]     job;
+  logic [VW+1:0]  trial;
+  assign trial = {1'b0, remainder, quotient[QW-1]} - {2'b0, divisor};
 
-  logic          job_negative, job_skip;
-  logic [DW-1:0] job_dividend, job_divisor;
-  logic [AW-1:0] dac_magnitude;
-  logic [23:0]   dac_step_magnitude, tap_magnitude;
-  logic          q_enough;
+  logic [1:0]     tap_index;
+  assign tap_index = (job[2:1] == 2'd0) ? 2'd0 : job[2:1] - 2'd1;
+
+  logic [AW-2:0]  dac_magnitude, tap_magnitude;
+  logic [24:0]    tap_test_magnitude;     // |T_j| x 2^(12 - L)
+  logic [20:0]    tap_fraction_magnitude; // |T_j| x 2^(8 - L)
+  logic [QW+VW:0] spread_square;          // 9 S x 2^(24 - 2L), rounded up
+  logic [QW+VW:0] job_dividend;
+  logic [VW-1:0]  job_divisor;
+  logic           job_skip, job_negative;
+  logic           q_enough;
   assign q_enough = q_cycles >= (CW'(1) << (L - MIN_Q_SHIFT));
 
-  logic signed [23:0] dac_step;         // 15 W delta, codes x 2^8
-  logic signed [23:0] dac_step_new, delta_new;
-  logic signed [23:0] tap_new [3];
-  logic               delta_ready;
-
   always_comb begin
-    dac_magnitude      = dac_sum[AW-1] ? -dac_sum : dac_sum;
-    dac_step_magnitude = dac_step_new[23] ? -dac_step_new : dac_step_new;
-    tap_magnitude      = '0;
-    job_negative       = 1'b0;
-    job_skip           = 1'b0;
-    job_dividend       = '0;
-    job_divisor        = DW'(gain_avg);
+    dac_magnitude          = dac_sum[AW-1] ? ~dac_sum[AW-2:0] : dac_sum[AW-2:0];
+    tap_magnitude          = tap_sum[tap_index][AW-1] ? ~tap_sum[tap_index][AW-2:0] : tap_sum[tap_index][AW-2:0];
+    tap_test_magnitude     = 25'(tap_magnitude >> (L - 12));
+    tap_fraction_magnitude = 21'(tap_magnitude >> (L - 8));
+    if (2 * L > 36)
+      spread_square = (QW + VW + 1)'(64'd9 * ((64'(square_sum) + (64'd1 << (2 * L - 36)) - 64'd1) >> (2 * L - 36)));
+    else
+      spread_square = (QW + VW + 1)'(64'd9 * (64'(square_sum) << (36 - 2 * L)));
+
+    job_dividend = '0;
+    job_divisor  = VW'(gain_avg);
+    job_negative = tap_sum[tap_index][AW-1];
+    job_skip     = !gain_positive;
     case (job)
       3'd0: begin
-        job_dividend = DW'(dac_magnitude) << 8;
-        job_divisor  = DW'(q_cycles);
-        job_negative = !dac_sum[AW-1];   // the DAC step is minus the mean of code s q
-        job_skip     = !q_enough;
+        job_dividend = (QW + VW + 1)'(dac_magnitude) << 8;
+        job_divisor  = VW'(q_cycles);
+        job_negative = !dac_sum[AW-1];   // D is minus the mean of code s q
+        job_skip     = !gain_positive || !q_enough;
       end
       3'd1: begin
-        job_dividend = DW'(dac_step_magnitude) << 24;
-        job_negative = dac_step_new[23];
-        job_skip     = !q_enough;
+        job_dividend = (QW + VW + 1)'(dac_magnitude_new) << 24;
+        job_negative = dac_negative_new;
+        job_skip     = !gain_positive || !q_enough;
+      end
+      3'd2, 3'd4, 3'd6: begin
+        job_dividend = spread_square;
+        job_divisor  = VW'(tap_test_magnitude);
+        job_skip     = !gain_positive || tap_test_magnitude == 0;
       end
       default: begin
-        tap_magnitude = tap_avg[tap_index][23] ? -tap_avg[tap_index] : tap_avg[tap_index];
-        job_dividend  = (DW'(tap_magnitude) * DW'(15)) << 24;
-        job_negative  = tap_avg[tap_index][23];
+        job_dividend = ((QW + VW + 1)'(tap_fraction_magnitude) * 15) << 24;
       end
     endcase
   end
 
-  function automatic logic signed [23:0] saturated(input logic [DW-1:0] magnitude, input logic negative);
-    logic signed [23:0] limited;
-    limited = (magnitude > DW'(LIMIT)) ? LIMIT : 24'(magnitude);
-    return negative ? -limited : limited;
-  endfunction
+  logic [QW-1:0]      result_magnitude;
+  logic signed [23:0] result;
+  logic [2:0]         tap_pass;
+  logic               dac_ready;
+  assign result_magnitude = overflow ? '1 : {quotient[QW-2:0], !trial[VW+1]};
+  assign result           = job_negative ? ~{1'b0, result_magnitude} : {1'b0, result_magnitude};
 
   // SEQUENCE
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       state        <= PRIME;
       prime_count  <= '0;
-      root_rest    <= '0;
-      root_value   <= '0;
-      root_bit     <= '0;
-      divisor      <= '0;
-      remainder    <= '0;
-      quotient     <= '0;
-      divide_count <= '0;
       job          <= '0;
-      dac_step_new <= '0;
-      delta_new    <= '0;
-      delta_ready  <= 1'b0;
-      for (int j = 0; j < 3; j++) tap_new[j] <= '0;
+      divide_count <= '0;
+      tap_pass     <= '0;
+      dac_ready    <= 1'b0;
+      delta        <= '0;
+      tap1         <= '0;
+      tap2         <= '0;
+      tap3         <= '0;
     end else begin
       case (state)
         // The first code after reset belongs to bits that have not been through the pipeline yet.
@@ -216,59 +247,52 @@ module calibration #(
         end
 
         ACCUMULATE: if (window_full) begin
-          root_rest   <= square_sum;
-          root_value  <= '0;
-          root_bit    <= SW'(1) << (SW - 2);
-          delta_ready <= 1'b0;
-          state       <= ROOT;
+          job       <= '0;
+          tap_pass  <= '0;
+          dac_ready <= 1'b0;
+          state     <= LOAD;
         end
 
-        ROOT: begin
-          if (root_bit == 0) begin
-            job          <= 3'd0;
-            divide_count <= '0;
-            state        <= DIVIDE;
+        LOAD: begin
+          if (job_skip) begin
+            job <= job + 1'b1;
+            if (job == 3'd7) state <= UPDATE;
           end else begin
-            if (root_rest >= root_value + root_bit) begin
-              root_rest  <= root_rest - (root_value + root_bit);
-              root_value <= (root_value >> 1) + root_bit;
-            end else begin
-              root_value <= root_value >> 1;
-            end
-            root_bit <= root_bit >> 2;
+            remainder    <= job_dividend[QW+VW-1:QW];
+            quotient     <= job_dividend[QW-1:0];
+            divisor      <= job_divisor;
+            overflow     <= job_dividend[QW+VW:QW] >= (VW + 1)'(job_divisor);
+            divide_count <= 5'(QW);
+            state        <= DIVIDE;
           end
         end
 
         DIVIDE: begin
-          if (job_skip || job_divisor == 0) begin
-            if (job == 3'd4) state <= UPDATE;
-            job <= job + 1'b1;
-          end else if (divide_count == 0) begin
-            remainder    <= '0;
-            quotient     <= job_dividend;
-            divisor      <= job_divisor;
-            divide_count <= 8'(DW);
+          if (!trial[VW+1]) begin
+            remainder <= trial[VW-1:0];
+            quotient  <= {quotient[QW-2:0], 1'b1};
           end else begin
-            if (!trial[DW]) begin
-              remainder <= trial[DW-1:0];
-              quotient  <= {quotient[DW-2:0], 1'b1};
-            end else begin
-              remainder <= {remainder[DW-2:0], quotient[DW-1]};
-              quotient  <= {quotient[DW-2:0], 1'b0};
-            end
-            divide_count <= divide_count - 1'b1;
-            if (divide_count == 8'd1) begin
-              case (job)
-                3'd0:    dac_step_new <= saturated({quotient[DW-2:0], !trial[DW]}, job_negative);
-                3'd1: begin
-                  delta_new   <= saturated({quotient[DW-2:0], !trial[DW]}, job_negative);
-                  delta_ready <= 1'b1;
-                end
-                default: tap_new[tap_index] <= saturated({quotient[DW-2:0], !trial[DW]}, job_negative);
-              endcase
-              if (job == 3'd4) state <= UPDATE;
-              job <= job + 1'b1;
-            end
+            remainder <= {remainder[VW-2:0], quotient[QW-1]};
+            quotient  <= {quotient[QW-2:0], 1'b0};
+          end
+          divide_count <= divide_count - 1'b1;
+          if (divide_count == 5'd1) begin
+            case (job)
+              3'd0: begin
+                dac_magnitude_new <= 21'(result_magnitude);
+                dac_negative_new  <= job_negative;
+                dac_ready          <= 1'b1;
+              end
+              3'd1:    delta <= result;
+              3'd2, 3'd4, 3'd6:
+                tap_pass[tap_index] <= !overflow && 25'(result_magnitude) < tap_test_magnitude;
+              3'd3:    tap1 <= result;
+              3'd5:    tap2 <= result;
+              default: tap3 <= result;
+            endcase
+            job   <= job + 1'b1;
+            state <= LOAD;
+            if (job == 3'd7) state <= UPDATE;
           end
         end
 
@@ -280,26 +304,17 @@ module calibration #(
   end
 
   // ESTIMATES
-  // The tap is kept only where its correlation exceeds three times the square root of the sum of
-  // code squared, its own spread, plus one to stay strict after the root's rounding.
-  logic signed [23:0] weight [3];
-  logic signed [23:0] tap_weight [3];
-  logic [AW-1:0]      tap_sum_magnitude [3];
-  logic [SW+1:0]      tap_bound;
-  assign tap_bound = (SW + 2)'(root_value + 1'b1) * (SW + 2)'(3);
-
-  always_comb
-    for (int j = 0; j < 3; j++) tap_sum_magnitude[j] = tap_sum[j][AW-1] ? -tap_sum[j] : tap_sum[j];
+  logic [22:0]        gain_kept;
+  logic signed [21:0] weight     [3];
+  logic signed [21:0] tap_weight [3];
+  assign gain = {1'b0, gain_kept};
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      gain        <= GAIN_NOMINAL;
-      delta       <= '0;
-      dac_step    <= '0;
-      tap1        <= '0;
-      tap2        <= '0;
-      tap3        <= '0;
-      tap_applied <= '0;
+      gain_kept          <= GAIN_NOMINAL;
+      dac_magnitude_kept <= '0;
+      dac_negative_kept  <= 1'b0;
+      tap_applied        <= '0;
       gain_valid  <= 1'b0;
       delta_valid <= 1'b0;
       done        <= 1'b0;
@@ -309,47 +324,58 @@ module calibration #(
       end
     end else if (state == UPDATE) begin
       done       <= 1'b1;
-      gain_valid <= gain_avg > 0;
-      if (gain_avg > 0) begin
-        gain <= gain_avg;
-        tap1 <= tap_new[0];
-        tap2 <= tap_new[1];
-        tap3 <= tap_new[2];
+      gain_valid <= gain_positive;
+      if (gain_positive) begin
+        gain_kept   <= gain_avg;
+        tap_applied <= {tap_pass[0], tap_pass[1], tap_pass[2]};
         for (int j = 0; j < 3; j++) begin
-          weight[j]          <= weight_avg[j];
-          tap_applied[2 - j] <= (SW + 2)'(tap_sum_magnitude[j]) > tap_bound;
-          tap_weight[j]      <= ((SW + 2)'(tap_sum_magnitude[j]) > tap_bound) ? tap_avg[j] : '0;
+          weight[j]     <= weight_avg[j];
+          tap_weight[j] <= tap_pass[j] ? tap_avg[j] : '0;
         end
-        if (delta_ready) begin
-          delta       <= delta_new;
-          dac_step    <= dac_step_new;
-          delta_valid <= 1'b1;
+        if (dac_ready) begin
+          dac_magnitude_kept <= dac_magnitude_new;
+          dac_negative_kept  <= dac_negative_new;
+          delta_valid        <= 1'b1;
         end
       end
     end
   end
 
   // CORRECTED CODE
-  logic signed [27:0] correction, dac_weight;
+  // Every term enters the sum as a possibly inverted operand, and the inversions' carries are
+  // added as one count, so the per-sample path is one adder tree.
+  logic [25:0]        term [9];
+  logic [3:0]         inversions;
+  logic [25:0]        correction;
+  logic               dac_subtract, step_subtract;
 
   always_comb begin
-    dac_weight = 28'(gain) + (bits_now[0] ? 28'(dac_step) : -28'(dac_step));
-    correction = 28'(code) <<< 8;
+    dac_subtract  = q < 0;
+    step_subtract = (q < 0) != (bits_now[0] == dac_negative_kept);
+
+    term[0] = 26'(code) << 8;
     for (int j = 0; j < 3; j++) begin
-      correction = correction - (bits_now[3 - j] ? 28'(weight[j]) : -28'(weight[j]));
-      correction = correction - (bits_before[3 - j] ? 28'(tap_weight[j]) : -28'(tap_weight[j]));
+      term[1 + j] = 26'(weight[j]) ^ {26{bits_now[3 - j]}};
+      term[4 + j] = 26'(tap_weight[j]) ^ {26{bits_before[3 - j]}};
     end
-    if (q > 0)      correction = correction + dac_weight;
-    else if (q < 0) correction = correction - dac_weight;
+    term[7] = (q == 0) ? '0 : 26'(gain_kept) ^ {26{dac_subtract}};
+    term[8] = (q == 0) ? '0 : 26'(dac_magnitude_kept) ^ {26{step_subtract}};
+
+    inversions = 4'(bits_now[3]) + 4'(bits_now[2]) + 4'(bits_now[1])
+               + 4'(bits_before[3]) + 4'(bits_before[2]) + 4'(bits_before[1])
+               + 4'(q != 0 && dac_subtract) + 4'(q != 0 && step_subtract);
+
+    correction = 26'(inversions);
+    for (int k = 0; k < 9; k++) correction = correction + term[k];
   end
 
   always_ff @(posedge clk) begin
     if (!rst_n)
       corrected <= '0;
-    else if (correction > 28'(LIMIT))
-      corrected <= LIMIT;
-    else if (correction < -28'(LIMIT))
-      corrected <= -LIMIT;
+    else if ($signed(correction) > 26'sh7FFFFF)
+      corrected <= 24'sh7FFFFF;
+    else if ($signed(correction) < -26'sh7FFFFF)
+      corrected <= -24'sh7FFFFF;
     else
       corrected <= 24'(correction);
   end
