@@ -10,7 +10,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 .PHONY: typ corners mc crossings test rtl model layout pex picture cal datasheet
 
 # LOGIC FOR D_COSIM
-rtl: build/rtl/dither
+rtl: build/rtl/dither build/rtl/reset_bench
 
 build/rtl/dither: $(RTL)
 	mkdir -p build/rtl
@@ -22,14 +22,22 @@ build/rtl/calibration: $(COSIM)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(COSIM)
 
-# VERILATOR BUILDS
-# -Os is Verilator's default; -O2 runs the calibration testbench about a quarter faster.
+# Icarus warns that it makes some always_comb blocks sensitive to whole vectors; that is harmless here.
+build/rtl/reset_bench: rtl/dither_lfsr.sv rtl/calibration.sv benches/reset_bench.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^ 2> build/rtl/reset_bench.log || { cat build/rtl/reset_bench.log; exit 1; }
+
+# VERILATOR BINARIES
+# Built here, never in a run folder, so a bench only runs them. -Os is Verilator's default; -O2
+# runs the calibration testbench about a quarter faster.
 VERILATOR   := verilator -Wno-fatal -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2"
-CALIBRATION := benches/calibration_tb.sv model/stage_model.sv rtl/calibration.sv rtl/dither_lfsr.sv benches/calibration_main.cpp
+MODEL       := model/stage_model.sv
+LOGIC       := rtl/dither_lfsr.sv rtl/calibration.sv
+CALIBRATION := benches/calibration_tb.sv $(MODEL) $(LOGIC) benches/calibration_main.cpp
 
-model: build/model/stage_model_bench build/model/calibration
+model: build/model/stage_model_bench build/model/calibration build/model/logic_bench
 
-build/model/stage_model_bench: model/stage_model.sv model/stage_model_bench.sv
+build/model/stage_model_bench: $(MODEL) model/stage_model_bench.sv
 	mkdir -p build/model
 	$(VERILATOR) --binary --timing -j 2 --top-module stage_model_bench -Mdir build/model/stage_model_bench.obj -o ../stage_model_bench $^
 
@@ -37,6 +45,12 @@ build/model/calibration: $(CALIBRATION)
 	mkdir -p build/model
 	$(VERILATOR) --cc --exe --build --top-module calibration_tb -Mdir build/model/calibration_obj -o ../calibration $(CALIBRATION) > build/model/calibration.log 2>&1 \
 		|| { tail -n 30 build/model/calibration.log; exit 1; }
+
+build/model/logic_bench: $(MODEL) $(LOGIC) benches/logic_bench.sv
+	mkdir -p build/model
+	verilator --binary --timing --timescale 1ns/1ps -O3 -Wno-fatal --x-assign unique --x-initial unique \
+		--top-module logic_bench --Mdir build/model/logic_bench.d -o logic_bench $^
+	cp build/model/logic_bench.d/logic_bench $@
 
 # LAYOUT
 # Magic prints a line for every placed instance; its log is kept and only the area is shown.

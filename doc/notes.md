@@ -221,8 +221,15 @@ The record's samples 1 mV apart from 149 to 156 mV put one sample within 0.5 mV 
 - The network is solved without a transient of its own: the whole-stage run ends on an idle conversion with the network's bits (dither 1 0 1, s = 1, q = 0), and the values at the end of its phase 2 are held for the network. The input common mode and the tail current of the held point stay within 2% of the transient's at both ends of the swing, as the small-signal benches require.
 - The reset residues are largest at ss_1v08_m40c, where the DAC capacitors' VCM switches have 1.7 kohm and leave 5.3e-5, and the dither capacitors' 3.7e-6. At ss_1v08_95c they are at most 5.9e-7, and at the two other corners below 1e-14. The first delayed-dither tap is therefore at most 4e-6 of the dither weight (ss_1v08_m40c), as design review finding 8 expects.
 
+## Calibration logic
+
+- The first cut of the calibration logic synthesises to 16,863 cells (207,000 um2, 1,125 flip-flops) on the typical library, far more than a correlator needs. Most of it is the sum of code squared with its digit-by-digit root, five saturations at the divider's output, the 50-bit divider and a wide correction path. The stock flow (flow/run.sh, NUM_CORES=2) spent 380 s of CPU up to global routing, 228 s of it in global routing, and detailed routing then ran 18 CPU minutes with 5,676 violations left after its first pass. That run was stopped, so no slack or violation figure exists yet, against a budget of about 10 core-minutes. The next cut shares one saturation at the divider, narrows the divider and the sum of squares, and checks the track and layer settings of flow/config.mk against the congestion report before the flow is run again.
+- The flow's report_worst_slack has no corner option in this OpenROAD, so flow/report.tcl loads one library a session and is run once for each corner. That also keeps each corner's clock latency its own.
+- The reset test first missed a register without a reset whose value is overwritten on the first clock, because the check started on the edge that released reset. It does catch registers that keep state: a copy with the weight registers left unreset gave unknown_outputs = 1 (the corrected code).
+
 ## Planted fault
 
 - The first run of the planted fault late_handover did not fail the clock order row although the hand-over lead went to -84 to -203 ps. The clock bench built its list of margins with ngspice's compose, which reads '82.7 -84.5' as a subtraction and so hid every negative margin. The bench now fills its vectors element by element, and the fault fails the row (-128 ps at tt_1v20_27c).
+- The planted logic fault code_paired_late pairs each code with the bits of the conversion before it. On a patched copy built against a stand-in of the stage model, the logic bench gave failures = 23 (every case fails its gain, delta or tap checks), and 0 on the clean copy.
 - The planted layout fault dither_on_dac writes the first dither unit of the map's middle row as a CD+ unit. LVS of the array's own configuration catches it: the first dither group has no capacitor on either side, and CD+ has one unit too many.
 - The planted fault dac_choice wires the latched s instead of its complement to the CD- drive, so both DAC capacitors serve a nonzero decision when s = 1 and neither does when s = 0. The step fit then finds a DAC step that depends on s (0.597 V of s q at tt_1v20_27c), while the model takes CD+ and CD- from the capacitor bench. On a patched copy the model bench gave 49.7% FS at tt_1v20_27c and 49.8% at ss_1v08_m40c against 0.2; the two other corners were not run with the fault. The stage benches fit a weight for s q, so their SINAD would take up such a step; they were not run with the fault.
