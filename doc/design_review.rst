@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through two reviews that worked from the specification and the plan alone, and the first whole stage through a third, which ran short cases of it at ss_1v08_m40c. The table keeps every fault they showed with a failing case, what we did about it, and the run that shows the fix holds. Cases 1 to 10 come from the first review, 11 to 13 from the second and 14 to 18 from the third. "Not built yet" means the part that carries the check is on the pending list (signoff/pending).
+The plan went through two reviews that worked from the specification and the plan alone, and the first whole stage through a third, which ran short cases of it at ss_1v08_m40c. The table keeps every fault they showed with a failing case, what we did about it, and the run that shows the fix holds. Cases 1 to 10 come from the first review, 11 to 13 from the second and 14 to 18 from the third.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The plan went through two reviews that worked from the specification and the pla
    * - 3
      - The model decides q from static thresholds, the transistors on a moving input, so a near-threshold sample gives residues that differ by Vref.
      - major
-     - The model bench is to feed the transistors' own decisions into the model.
-     - not built yet (model bench)
+     - The model bench feeds the transistors' own decisions into the model.
+     - model bench at every corner (row ``model_agreement``): 16 conversions with samples 1 mV apart around the upper threshold, the model fed the transistors' decisions
    * - 4
      - The backend samples on the falling edge of ph2 while the plate switches open on phi2, so buffer delays alone decide which comes first.
      - major
@@ -51,7 +51,7 @@ The plan went through two reviews that worked from the specification and the pla
      - Every capacitor is reset for 24 ns, so the first delayed dither tap is near zero and its 20% stretch row divides by almost nothing.
      - major
      - The logic applies the tap only above three times its estimation spread; the calibration bench avoids the division by zero.
-     - logic bench, cases ``zero_tap`` (never applied) and ``dither_memory`` (applied when present); the calibration bench is not built yet
+     - logic bench, cases ``zero_tap`` (never applied) and ``dither_memory`` (applied when present); calibration bench at every corner (stretch row ``dither_tap``, error over the larger of the tap and three times its spread)
    * - 9
      - With an idle input every decision is 0 and delta is 0/0.
      - major
@@ -71,12 +71,12 @@ The plan went through two reviews that worked from the specification and the pla
      - A p-dependent gate net coupling 0.1 fF to M gives a 0.8% DAC-to-dither step error that fitted weights, the array row and the model agreement all miss.
      - major
      - Measure the DAC and dither output steps on the extracted stage by toggling q and each p at a fixed input, and give the model that ratio.
-     - not built yet (extracted array, model)
+     - model and calibration benches at every corner: the step fit of 12 whole-stage conversions at fixed inputs gives the model ``dither_ratio``; the model bench (row ``model_agreement``) holds the model to the stage
    * - 13
      - With CD+ and CD- nominally equal no bench tests the DAC choice or the scale of the delta estimate; an estimator returning delta / 2 passes.
      - major
      - Add a model and calibration case with CD+ one Cu larger on both sides (delta near 3%), both s at q = +1 and -1, estimate held to 10%.
-     - logic bench, case ``dac_mismatch`` (the logic around the model); the calibration bench is not built yet
+     - logic bench, case ``dac_mismatch`` (the logic around the model, all four pairings of s and q counted)
    * - 14
      - Phase 1 reset each output to the driver Vgs with the common-mode sense cut off, so at ss_1v08_m40c the output common mode was still moving at 4 to 8 mV/ns when ph2 fell. The benches' next stage, a transmission gate near mid-rail, turned that into up to 12 mV of static residue error (function row 40.1 dB at ss_1v08_m40c, 55.2 dB at ss_1v08_95c), which the full-scale settling steps could not see.
      - critical
