@@ -378,7 +378,7 @@ def extract(folder, noise=True):
     (folder / "model_held.spi").write_text(
         f".param held_mcm={(mp + mn) / 2:.9g} held_od={outp - outn:.9g} held_ocm={(outp + outn) / 2:.9g}\n"
         f".param held_cmfb={cmfb:.9g} held_gcm={gcm:.9g} held_gnextp={gnextp:.9g} held_gnextn={gnextn:.9g}\n"
-        f".param held_ginp={ginp:.9g} held_ginn={ginn:.9g} with_noise={1 if noise else 0}\n")
+        f".param held_ginp={ginp:.9g} held_ginn={ginn:.9g} held_tail={tail:.9g} with_noise={1 if noise else 0}\n")
     log = simulate(folder, "model_network", "model_network.sp")
     points = [line.split()[1:] for line in log.splitlines() if line.startswith("model-point ")]
     gains = [line.split()[1:] for line in log.splitlines() if line.startswith("model-gain ")]

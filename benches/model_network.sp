@@ -14,7 +14,7 @@
 .include model_held.spi
 .csparam held_mcm={held_mcm} held_od={held_od} held_ocm={held_ocm} held_cmfb={held_cmfb} held_gcm={held_gcm}
 .csparam held_gnextp={held_gnextp} held_gnextn={held_gnextn} held_ginp={held_ginp} held_ginn={held_ginn}
-.csparam with_noise={with_noise}
+.csparam held_tail={held_tail} with_noise={with_noise}
 
 * HELD SAMPLE
 Bheld_ac held_ac 0 v = v(nextp_ac) - v(sump_ac) - v(nextn_ac) + v(sumn_ac)
@@ -46,6 +46,19 @@ alter lgcm_ac = 1e15
 alter lgnextp_ac = 1e15
 alter lgnextn_ac = 1e15
 option rshunt=1e9
+
+* TAIL TRIM
+* Under mismatch the network's devices draw their own mismatch, not the stage's, and its tail
+* differed from the stage's by up to 11% at tt_1v20_27c. Its bias current is scaled, twice, until its
+* tail carries what the stage's carried at the end of phase 2; the mirror is close to linear.
+alter vtarget_od dc = $&held_od
+foreach trim 1 2
+  op
+  let scale = held_tail / i(vtail_ac)
+  let ibias = @ibias_ac[dc] * scale
+  alter ibias_ac dc = $&ibias
+end
+echo "model-bias $&@ibias_ac[dc]"
 
 * GAIN AGAINST SWING
 * The servo trims M's differential until the outputs sit at each target swing. The loop is
