@@ -221,6 +221,22 @@ The record's samples 1 mV apart from 149 to 156 mV put one sample within 0.5 mV 
 - The network is solved without a transient of its own: the whole-stage run ends on an idle conversion with the network's bits (dither 1 0 1, s = 1, q = 0), and the values at the end of its phase 2 are held for the network. The input common mode and the tail current of the held point stay within 2% of the transient's at both ends of the swing, as the small-signal benches require.
 - The reset residues are largest at ss_1v08_m40c, where the DAC capacitors' VCM switches have 1.7 kohm and leave 5.3e-5, and the dither capacitors' 3.7e-6. At ss_1v08_95c they are at most 5.9e-7, and at the two other corners below 1e-14. The first delayed-dither tap is therefore at most 4e-6 of the dither weight (ss_1v08_m40c), as design review finding 8 expects.
 
+## Calibration (rows dac_estimate, dac_estimate_mismatch and sndr, met)
+
+The calibration bench takes the model's parameters from the block benches at the corner (bazmdac/model.py, extract() with the noise), runs the model with the logic for 2^26 conversions of the 1.9 MHz, -1 dBFS sine with that noise added, and reads a coherent record of the corrected code. Figures from `signoff sim signoff/bazmdac.toml calibration` at each corner (the tt_1v20_27c run with its 8 mismatch samples, seed 1), model:
+
+| corner | dac_error_ratio | sndr_db | sfdr_db | tap_error_pct |
+|---|---|---|---|---|
+| tt_1v20_27c | 0.261 | 64.70 | 80.6 | 30.9 |
+| ss_1v08_95c | 0.261 | 64.63 | 83.0 | 35.4 |
+| ss_1v08_m40c | 0.261 | 66.24 | 80.3 | 35.9 |
+| ff_1v32_m40c | 0.302 | 64.85 | 80.4 | 27.4 |
+| tt_1v20_27c, 8 samples | 0.313 to 0.364 | 64.53 to 65.04 | | |
+
+- Before calibration (nominal weights) the same record gives 56.0 dB of SNDR and 61.7 dB of SFDR at tt_1v20_27c. The delta of the array is near zero without mismatch (-1.4e-5), so the ratio's denominator is the floor of 3e-4 and the figure is the estimate's own spread, about 9e-5.
+- The first runs with mismatch failed in 5 of 8 samples at tt_1v20_27c: the held phase-2 network's tail differed from the stage's by up to 11% at a held swing of -0.6 V, against the 2% the held point must keep. The network is a second instance of the OTA and its bias, which draws its own mismatch, and the stage's tail itself spread from 1085 to 1257 uA over the samples. The network's bias current is now scaled until its tail carries the stage's (benches/model_network.sp), which brought sample 1 from 1111.8 to 1215.2 uA against 1215.2, and every sample then passed.
+- The stretch row dither_tap is not met and cannot be with this definition. Every capacitor is reset for 24 ns, so the model's first tap is below 1e-14 of the dither weight at three corners and 4e-6 at ss_1v08_m40c, while the estimate over 2^26 conversions spreads by about 3.6e-4 of it. The error is therefore the estimate's own scatter over three times its spread, about 27% on average for a zero tap, and 27 to 36% in these runs. The logic applied no tap in any run, which is what design review finding 8 asks.
+
 ## Calibration logic
 
 - The first cut of the calibration logic synthesises to 16,863 cells (207,000 um2, 1,125 flip-flops) on the typical library, far more than a correlator needs. Most of it is the sum of code squared with its digit-by-digit root, five saturations at the divider's output, the 50-bit divider and a wide correction path. The stock flow (flow/run.sh, NUM_CORES=2) spent 380 s of CPU up to global routing, 228 s of it in global routing, and detailed routing then ran 18 CPU minutes with 5,676 violations left after its first pass. That run was stopped, so no slack or violation figure exists yet, against a budget of about 10 core-minutes. The next cut shares one saturation at the divider, narrows the divider and the sum of squares, and checks the track and layer settings of flow/config.mk against the congestion report before the flow is run again.
