@@ -16,13 +16,14 @@ build/rtl/dither: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
 
+# Icarus warns that it makes some always_comb blocks sensitive to whole vectors; that is harmless here.
+# make cal prints the partial sums every 4 conversions.
 COSIM   := rtl/calibration_cosim.sv rtl/calibration.sv rtl/dither_lfsr.sv
 
 build/rtl/calibration: $(COSIM)
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $(COSIM)
+	iverilog -g2012 -P calibration_cosim.REPORT=4 -o $@ $(COSIM) 2> build/rtl/calibration.log || { cat build/rtl/calibration.log; exit 1; }
 
-# Icarus warns that it makes some always_comb blocks sensitive to whole vectors; that is harmless here.
 build/rtl/reset_bench: rtl/dither_lfsr.sv rtl/calibration.sv benches/reset_bench.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^ 2> build/rtl/reset_bench.log || { cat build/rtl/reset_bench.log; exit 1; }
