@@ -6,6 +6,10 @@ export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/dither_lfsr.sv $(PROJECT_ROOT)/r
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 
+# SYNTHESIS
+# The 50 ns clock leaves ample slack, so ABC maps for area and adds no buffers.
+export ABC_AREA = 1
+
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.65
 

@@ -66,10 +66,13 @@ module calibration #(
   logic signed [1:0] q;
   assign q = (dp && !dm) ? 2'sd1 : (dm && !dp) ? -2'sd1 : 2'sd0;
 
-  // Plus or minus the code as one adder input and a carry, so each accumulator is one adder.
-  logic [AW-1:0] code_wide, code_flipped;
-  assign code_wide    = AW'(code);
-  assign code_flipped = ~code_wide;
+  // Offset terms
+  // Each correlation adds 4096 plus or minus the code, a 13-bit value and a carry, so the upper bits
+  // of an accumulator are a plain incrementer. A window of exactly 2^L terms then holds 2^(L + 12)
+  // over the signed sum.
+  logic [12:0] code_plus, code_minus;
+  assign code_plus  = {!code[12], code[11:0]};   // 4096 + code
+  assign code_minus = {code[12], ~code[11:0]};   // 4096 - code, less the carry
 
   // Upper bound of code squared in units of 4096: |code| rounded up to 8 codes, squared, rounded up
   // to 64. It overstates the spread of a tap by one or two percent at the smallest residues, which
@@ -96,35 +99,49 @@ module calibration #(
   assign window_full = cycles == CW'(1) << L;
 
   // ACCUMULATORS
-  logic signed [AW-1:0] weight_sum [3];
-  logic signed [AW-1:0] tap_sum    [3];
-  logic signed [AW-1:0] dac_sum;
-  logic        [SW-1:0] square_sum;
-  logic                 dac_positive;
+  logic [AW-1:0] weight_acc [3];
+  logic [AW-1:0] tap_acc    [3];
+  logic [AW-1:0] dac_acc;
+  logic [SW-1:0] square_sum;
+  logic          dac_positive;
+  logic [12:0]   dac_term;
   assign dac_positive = bits_now[0] == (q > 0);
+  assign dac_term     = (q == 0) ? 13'h1000 : dac_positive ? code_plus : code_minus;
 
   always_ff @(posedge clk) begin
     if (!rst_n || state == UPDATE) begin
       for (int j = 0; j < 3; j++) begin
-        weight_sum[j] <= '0;
-        tap_sum[j]    <= '0;
+        weight_acc[j] <= '0;
+        tap_acc[j]    <= '0;
       end
-      dac_sum    <= '0;
+      dac_acc    <= '0;
       square_sum <= '0;
       cycles     <= '0;
       q_cycles   <= '0;
     end else if (state == ACCUMULATE && !window_full) begin
       for (int j = 0; j < 3; j++) begin
-        weight_sum[j] <= weight_sum[j] + (bits_now[3 - j] ? code_wide : code_flipped) + AW'(!bits_now[3 - j]);
-        tap_sum[j]    <= tap_sum[j] + (bits_before[3 - j] ? code_wide : code_flipped) + AW'(!bits_before[3 - j]);
+        weight_acc[j] <= weight_acc[j] + AW'(bits_now[3 - j] ? code_plus : code_minus) + AW'(!bits_now[3 - j]);
+        tap_acc[j]    <= tap_acc[j] + AW'(bits_before[3 - j] ? code_plus : code_minus) + AW'(!bits_before[3 - j]);
       end
-      if (q != 0) begin
-        dac_sum  <= dac_sum + (dac_positive ? code_wide : code_flipped) + AW'(!dac_positive);
-        q_cycles <= q_cycles + 1'b1;
-      end
+      dac_acc <= dac_acc + AW'(dac_term) + AW'(q != 0 && !dac_positive);
+      if (q != 0) q_cycles <= q_cycles + 1'b1;
       square_sum <= square_sum + SW'(square_units);
       cycles     <= cycles + 1'b1;
     end
+  end
+
+  // WINDOW SUMS
+  // Signed, once the window is full
+  logic signed [AW-1:0] weight_sum [3];
+  logic signed [AW-1:0] tap_sum    [3];
+  logic signed [AW-1:0] dac_sum;
+
+  always_comb begin
+    for (int j = 0; j < 3; j++) begin
+      weight_sum[j] = weight_acc[j] - (AW'(1) << (L + 12));
+      tap_sum[j]    = tap_acc[j] - (AW'(1) << (L + 12));
+    end
+    dac_sum = dac_acc - (AW'(1) << (L + 12));
   end
 
   // WINDOW AVERAGES, CODES x 2^8
@@ -181,15 +198,17 @@ module calibration #(
   logic           q_enough;
   assign q_enough = q_cycles >= (CW'(1) << (L - MIN_Q_SHIFT));
 
+  if (2 * L > 36) begin : gen_spread_down
+    assign spread_square = (QW + VW + 1)'(9 * ((64'(square_sum) >> (2 * L - 36)) + 64'(square_sum[2*L-37:0] != 0)));
+  end else begin : gen_spread_up
+    assign spread_square = (QW + VW + 1)'(9 * (64'(square_sum) << (36 - 2 * L)));
+  end
+
   always_comb begin
     dac_magnitude          = dac_sum[AW-1] ? ~dac_sum[AW-2:0] : dac_sum[AW-2:0];
     tap_magnitude          = tap_sum[tap_index][AW-1] ? ~tap_sum[tap_index][AW-2:0] : tap_sum[tap_index][AW-2:0];
     tap_test_magnitude     = 25'(tap_magnitude >> (L - 12));
     tap_fraction_magnitude = 21'(tap_magnitude >> (L - 8));
-    if (2 * L > 36)
-      spread_square = (QW + VW + 1)'(64'd9 * ((64'(square_sum) + (64'd1 << (2 * L - 36)) - 64'd1) >> (2 * L - 36)));
-    else
-      spread_square = (QW + VW + 1)'(64'd9 * (64'(square_sum) << (36 - 2 * L)));
 
     job_dividend = '0;
     job_divisor  = VW'(gain_avg);

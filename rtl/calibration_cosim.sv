@@ -23,12 +23,18 @@ module calibration_cosim #(
   // Simulation only; the flow reads calibration.sv alone.
   int unsigned cycle = 0;
 
+  // The accumulators hold 4096 over the signed sum for every term taken so far.
+  function automatic longint unbiased(input longint accumulated);
+    return accumulated - (longint'(logic_core.cycles) << 12);
+  endfunction
+
   always @(posedge inputs[16]) begin
     cycle <= cycle + 1;
     if (REPORT > 0 && cycle > 0 && cycle % REPORT == 0)
       $display("calibration: cycle %0d weights %0d %0d %0d dac %0d q_cycles %0d taps %0d %0d %0d", cycle,
-               logic_core.weight_sum[0], logic_core.weight_sum[1], logic_core.weight_sum[2], logic_core.dac_sum,
-               logic_core.q_cycles, logic_core.tap_sum[0], logic_core.tap_sum[1], logic_core.tap_sum[2]);
+               unbiased(logic_core.weight_acc[0]), unbiased(logic_core.weight_acc[1]),
+               unbiased(logic_core.weight_acc[2]), unbiased(logic_core.dac_acc), logic_core.q_cycles,
+               unbiased(logic_core.tap_acc[0]), unbiased(logic_core.tap_acc[1]), unbiased(logic_core.tap_acc[2]));
   end
 
 endmodule

@@ -19,18 +19,30 @@ with K = G 4096 / Vref and G the stage gain. Over a window of N = 2^CYCLES_LOG2 
 
 The four bits and their one-cycle delays are mutually uncorrelated, so each sum keeps only its own term. The terms in s q average to -K Vref delta over the cycles with q not 0, hence the division by N_q and not by N.
 
-Divisions by N are shifts. The other three kinds of division (by N_q, by 15 W, and the taps) run once a window on one restoring divider, one quotient bit a cycle, on magnitudes with the sign applied after.
+Divisions by N are shifts. The divisions by N_q and by 15 W and the tap test (below) run once a window on one restoring divider, one quotient bit a cycle, on magnitudes with the sign applied after. Its eight jobs are:
+
+| job | dividend | divisor | result |
+|---|---|---|---|
+| 0 | \|sum(code s q)\| 2^8 | N_q | D, codes x 2^8 |
+| 1 | \|D\| 2^24 | 15 W x 2^8 | delta x 2^24 |
+| 2, 4, 6 | 9 S' | \|T'_j\| | tap test of tap j |
+| 3, 5, 7 | 15 \|T_j\| 2^24 | 15 W x 2^8 | tap_j x 2^24 |
+
+Every quotient has 23 bits. A dividend whose upper part is not below the divisor would give 2^23 or more, and the result then saturates at 2^23 - 1. Magnitudes are ones' complements, so a negative sum reads one unit of the sum low, and a negative result is the ones' complement of its magnitude, one LSB low. Both are far below the resolution of the estimates.
+
+Each correlation is accumulated as the sum of 4096 plus or minus the code, which is never negative, so the upper bits of an accumulator form a plain incrementer. A window of exactly 2^CYCLES_LOG2 terms then holds 4096 N over the signed sum, and removing it touches only the two top bits. The DAC sum adds 4096 alone on cycles with q = 0.
 
 The corrected code is
 
     y_n = code_n - sum_j W_j pj_n + q_n (15 W + s_n D) - sum_j T_j pj_{n-1} [tap j applied]
 
-in codes with 8 fractional bits. The DAC-to-dither step ratio is not calibrated, because the dither measures the Cp path alone, so the DAC weight is taken as 15 W.
+in codes with 8 fractional bits. The DAC-to-dither step ratio is not calibrated, because the dither measures the Cp path alone, so the DAC weight is taken as 15 W. The nine terms enter one adder tree, each subtracted term as its ones' complement with the carries added as one small count. 15 W and D stay separate terms: precomputed 15 W (1 + delta) and 15 W (1 - delta) would save one operand of the tree but need two more 25-bit registers and their adders.
 
 ## Validity
 
 - delta is updated only when a window holds at least 2^(CYCLES_LOG2 - MIN_Q_SHIFT) conversions with q not 0 (1/16 of the window by default). An idle input gives q = 0 throughout, and delta then stays invalid, or keeps its last valid value, instead of taking 0/0 (design review, finding 9).
-- The estimation spread of each sum(code pj_{n-1}) is the square root of sum(code^2), because the bits are +-1 and independent of the code they are not part of. A tap is applied only where |sum(code pj_{n-1})| exceeds three times that root, plus one to stay strict after rounding the root down (design review, finding 8). The root is taken digit by digit, one bit a cycle, with no multiplier beyond code squared.
+- The estimation spread of each sum(code pj_{n-1}) is the square root of S = sum(code^2), because the bits are +-1 and independent of the code they are not part of. A tap is applied only where T^2 > 9 S (design review, finding 8). The test runs on the divider as T' > floor(9 S' / T'), which is exactly T'^2 > 9 S', with T' = |sum(code pj_{n-1})| / 2^(CYCLES_LOG2 - 12) rounded down and S' = S / 2^(2 CYCLES_LOG2 - 24) rounded up. Both roundings can only hold a tap back.
+- S is accumulated narrow: each |code| is rounded up to a multiple of 8, squared, and rounded up to a multiple of 4096, which needs a 10 x 10 bit multiplier and 13 bits a term. This overstates the spread by one or two percent for the smallest residues of a dithered stage (rms code near 470) and less for larger ones.
 - A window whose mean weight is not positive leaves every estimate as it was and clears gain_valid.
 
 Before the first window ends, the correction uses the nominal weights (W = 4096/15 codes, delta 0, no tap).
@@ -45,7 +57,7 @@ Before the first window ends, the correction uses the nominal weights (W = 4096/
 | dp, dm | in | 1 | decisions of that conversion, q = dp - dm; both high counts as q = 0 |
 | p1, p2, p3 | out | 1 | dither bits, 1 means +Vref/15 at the output |
 | s | out | 1 | DAC choice, 1 selects CD+ |
-| gain | out | 24, signed | 15 W in codes x 2^8, which is the stage gain x 2^20 |
+| gain | out | 24, signed | 15 W in codes x 2^8, which is the stage gain x 2^20; never negative, saturates at 2^23 - 1 |
 | delta | out | 24, signed | delta x 2^24 |
 | tap1, tap2, tap3 | out | 24, signed | tap_j x 2^24, as a fraction of the mean dither weight |
 | tap_applied | out | 3 | {tap1, tap2, tap3} above three times their spread and applied |
@@ -54,7 +66,17 @@ Before the first window ends, the correction uses the nominal weights (W = 4096/
 | done | out | 1 | at least one window has been evaluated |
 | corrected | out | 24, signed | corrected code of the conversion before, codes x 2^8, saturated |
 
-Every estimate and flag changes on the same rising edge, at the end of a window's evaluation.
+gain, tap_applied, the flags and every weight that the correction uses change on the same rising edge, at the end of a window's evaluation. delta and tap1 to tap3 take their new values as their divisions finish, up to about 200 cycles earlier in the same evaluation.
+
+| register | bits | range and resolution |
+|---|---|---|
+| correlation sums (7) | CYCLES_LOG2 + 14 | 2^CYCLES_LOG2 terms of 4096 plus or minus the code |
+| sum of rounded squares | CYCLES_LOG2 + 13 | 2^CYCLES_LOG2 terms of at most 4096 |
+| cycle counts (2) | CYCLES_LOG2 + 1 | up to 2^CYCLES_LOG2 |
+| weights W_j, taps T_j | 22, signed | any code mean, 2^-8 codes |
+| 15 W | 23 | positive, 2^-8 codes |
+| D | 21 and a sign | at most 4096 codes, 2^-8 codes |
+| divider | 23 quotient, 27 divisor, 27 remainder at the default length | |
 
 | parameter | default | meaning |
 |---|---|---|
@@ -73,7 +95,7 @@ The LFSR steps on the falling edge of CLK, so the bits of conversion n are on p1
 
 The logic keeps the bits of the last LATENCY + 1 rising edges and pairs the code with the entry LATENCY edges back. corrected for conversion n appears after rising edge n + 1. After reset the first LATENCY + 1 codes are not accumulated, since their bits have not been through the pipeline.
 
-A window takes 2^CYCLES_LOG2 conversions, then about 350 cycles of evaluation (the square root and five divisions) during which codes are corrected but not accumulated. At the default length a window is 3.36 s at 20 MS/s.
+A window takes 2^CYCLES_LOG2 conversions, then at most 200 cycles of evaluation (eight divisions of 24 cycles and their loads) during which codes are corrected but not accumulated. At the default length a window is 3.36 s at 20 MS/s.
 
 ## Co-simulation
 
