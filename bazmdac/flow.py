@@ -67,9 +67,9 @@ def main(arguments=None):
     for corner, values in corners.items():
         print(f"# {corner}: setup {values['setup']:.4f} ns, hold {values['hold']:.4f} ns")
     slack = worst(corners)
-    print(f"flow.route_violations = {count}")
-    print(f"flow.setup_slack_ns = {slack['setup']:.4f}")
-    print(f"flow.hold_slack_ns = {slack['hold']:.4f}")
+    print(f"route_violations = {count}")
+    print(f"setup_slack_ns = {slack['setup']:.4f}")
+    print(f"hold_slack_ns = {slack['hold']:.4f}")
 
 
 if __name__ == "__main__":

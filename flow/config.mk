@@ -10,12 +10,19 @@ export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 # The 50 ns clock leaves ample slack, so ABC maps for area and adds no buffers.
 export ABC_AREA = 1
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.65
+# FLOORPLAN AND PLACEMENT
+# Small cells packed side by side leave Metal2 too few tracks to reach their pins, and the
+# detailed router then spends iterations on shorts there. Two free sites each side halve them.
+export CORE_UTILIZATION                   = 40
+export PLACE_DENSITY                      = 0.65
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 
 # SLOW AND FAST LIBERTY
 # The flow repairs one corner unless it is given both.
 export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # CLOCK TREE

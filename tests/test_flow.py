@@ -59,9 +59,11 @@ def test_route_log_without_count_fails():
 def test_command_prints_figures(capsys, tmp_path):
     flow.main(["--timing", str(CASES / "flow_timing.txt"), "--route", str(CASES / "flow_route.txt")])
     out = capsys.readouterr().out
-    assert "route_violations = 0" in out
-    assert "setup_slack_ns = 12.5000" in out
-    assert "hold_slack_ns = 0.1250" in out
+    # signoff adds the bench's name itself, so each figure stands alone on its line
+    lines = out.splitlines()
+    assert "route_violations = 0" in lines
+    assert "setup_slack_ns = 12.5000" in lines
+    assert "hold_slack_ns = 0.1250" in lines
 
 
 def test_command_fails_without_report(tmp_path):
