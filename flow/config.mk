@@ -12,7 +12,7 @@ export ABC_AREA = 1
 
 # FLOORPLAN AND PLACEMENT
 # Small cells packed side by side leave Metal2 too few tracks to reach their pins, and the
-# detailed router then spends iterations on shorts there. Two free sites each side halve them.
+# detailed router then spends iterations on shorts there. Two free sites each side let it converge in fewer passes.
 export CORE_UTILIZATION                   = 40
 export PLACE_DENSITY                      = 0.65
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2

@@ -198,12 +198,14 @@ The rows below come from the first whole `make crossings`, before the comparator
 
 ## Calibration logic
 
-- The first cut of the calibration logic synthesises to 16,863 cells (207,000 um2, 1,125 flip-flops) on the typical library, far more than a correlator needs. Most of it is the sum of code squared with its digit-by-digit root, five saturations at the divider's output, the 50-bit divider and a wide correction path. The stock flow (flow/run.sh, NUM_CORES=2) spent 380 s of CPU up to global routing, 228 s of it in global routing, and detailed routing then ran 18 CPU minutes with 5,676 violations left after its first pass. That run was stopped, so no slack or violation figure exists yet, against a budget of about 10 core-minutes. The next cut shares one saturation at the divider, narrows the divider and the sum of squares, and checks the track and layer settings of flow/config.mk against the congestion report before the flow is run again.
+- The first cut of the calibration logic synthesises to 16,863 cells (207,000 um2, 1,125 flip-flops) on the typical library, far more than a correlator needs. Most of it is the sum of code squared with its digit-by-digit root, five saturations at the divider's output, the 50-bit divider and a wide correction path. The stock flow (flow/run.sh, NUM_CORES=2) spent 380 s of CPU up to global routing, 228 s of it in global routing, and detailed routing then ran 18 CPU minutes with 5,676 violations left after its first pass. That run was stopped.
+- The second cut keeps the ports, the pairing and the resolution of every estimate and shrinks the datapath (doc/calibration.md). One divider with a 23-bit quotient serves all eight divisions, so no wide saturation is left. The tap test became a division, T' > floor(9 S' / T'), which needs no root, and S is summed from |code| rounded up to 8 codes, squared and rounded up to 4096, with a 10 x 10 multiplier. Each correlation sums 4096 plus or minus the code, so an accumulator's upper bits only count carries. With ABC mapping for area (ABC_AREA) the flow's synthesis gives 8,368 cells (107,900 um2, 834 flip-flops), and the logic bench and the reset test pass as before (failures = 0, unknown_outputs = 0) with the model of the model branch.
+- Routed at 40% core utilisation and a place density of 0.65, this cut still left 2,368 violations after the detailed router's first pass and 1,045 after its second, all but 14 on Metal2 (shorts and spacing). They sat beside the common small cells (nand2, o21ai, a21oi, nor2) at their pin columns, while global routing used only 31% of Metal2, so the cause was local pin density and not congestion. Routing took 11.3 CPU minutes for those two passes alone, at a time when the machine was heavily loaded. One free site each side of every cell (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and CELL_PAD_IN_SITES_DETAIL_PLACEMENT) brought the passes to 1,985, 542, 459, 3 and 0 violations, and pin access in global routing from 137 s to 9 s of CPU. The whole flow bench then took 11.8 CPU minutes (/usr/bin/time around signoff sim), with 0 violations, 13.59 ns of setup slack (slow) and 0.145 ns of hold slack (fast). Two free sites gave 1,775, 451, 231, 6 and 0 violations and cut detailed routing to 439 to 481 s of CPU, so the flow keeps two. The flow bench then took 10.3 CPU minutes (590.6 s user and 26.8 s system, 6.2 minutes of wall time) and gives 0 violations, 13.61 ns of setup slack (slow, hold 0.358 ns) and 0.153 ns of hold slack (fast, setup 14.42 ns); the core holds 107,900 um2 of cells in 268,700 um2 (40%). The CPU time varies by about 10% with the load of the machine.
 - The flow's report_worst_slack has no corner option in this OpenROAD, so flow/report.tcl loads one library a session and is run once for each corner. That also keeps each corner's clock latency its own.
 - The reset test first missed a register without a reset whose value is overwritten on the first clock, because the check started on the edge that released reset. It does catch registers that keep state: a copy with the weight registers left unreset gave unknown_outputs = 1 (the corrected code).
 
 ## Planted fault
 
 - The first run of the planted fault late_handover did not fail the clock order row although the hand-over lead went to -84 to -203 ps. The clock bench built its list of margins with ngspice's compose, which reads '82.7 -84.5' as a subtraction and so hid every negative margin. The bench now fills its vectors element by element, and the fault fails the row (-128 ps at tt_1v20_27c).
-- The planted logic fault code_paired_late pairs each code with the bits of the conversion before it. On a patched copy built against a stand-in of the stage model, the logic bench gave failures = 23 (every case fails its gain, delta or tap checks), and 0 on the clean copy.
+- The planted logic fault code_paired_late pairs each code with the bits of the conversion before it. On a patched copy built against a stand-in of the stage model, the logic bench gave failures = 23 (every case fails its gain, delta or tap checks), and 0 on the clean copy. After the second cut of the logic, built against the model of the model branch, it gave failures = 23 again, and 0 on the clean copy.
 - The planted layout fault dither_on_dac writes the first dither unit of the map's middle row as a CD+ unit. LVS of the array's own configuration catches it: the first dither group has no capacitor on either side, and CD+ has one unit too many.
