@@ -16,12 +16,13 @@ def test_reference_follows_the_recurrence():
     assert np.array_equal(bits[31:], bits[:-31] ^ bits[3:-28])
 
 
-def test_rtl_matches_reference(tmp_path):
+def check_printed_bits(tmp_path, sources):
+    """Runs an Icarus bench that prints p1 p2 p3 s after each rising edge and compares them with the reference."""
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not installed")
     binary = tmp_path / "bench"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl/dither_lfsr.sv"),
-                    str(ROOT / "tests/cases/lfsr_bench.sv")], check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / name) for name in sources],
+                   check=True, capture_output=True)
     lines = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout.split()
     words = [line for line in lines if len(line) == 4 and set(line) <= {"0", "1"}]
     assert len(words) == 300
@@ -30,6 +31,10 @@ def test_rtl_matches_reference(tmp_path):
     for cycle, word in enumerate(words, start=1):
         expected = "".join(str(reference[name][cycle]) for name in ("p1", "p2", "p3", "s"))
         assert word == expected, f"cycle {cycle}"
+
+
+def test_rtl_matches_reference(tmp_path):
+    check_printed_bits(tmp_path, ["rtl/dither_lfsr.sv", "tests/cases/lfsr_bench.sv"])
 
 
 def test_bits_and_delays_uncorrelated_over_2_26_cycles():
@@ -67,16 +72,5 @@ def test_period_is_not_short():
 
 
 def test_calibration_wrapper_packs_the_lfsr_bits(tmp_path):
-    if shutil.which("iverilog") is None:
-        pytest.fail("iverilog is not installed")
-    binary = tmp_path / "bench"
-    sources = ["rtl/dither_lfsr.sv", "rtl/calibration.sv", "rtl/calibration_cosim.sv", "tests/cases/cosim_bench.sv"]
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / name) for name in sources],
-                   check=True, capture_output=True)
-    lines = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout.split()
-    words = [line for line in lines if len(line) == 4 and set(line) <= {"0", "1"}]
-    assert len(words) == 300
-    reference = lfsr.outputs(300)
-    for cycle, word in enumerate(words, start=1):
-        expected = "".join(str(reference[name][cycle]) for name in ("p1", "p2", "p3", "s"))
-        assert word == expected, f"cycle {cycle}"
+    check_printed_bits(tmp_path, ["rtl/dither_lfsr.sv", "rtl/calibration.sv", "rtl/calibration_cosim.sv",
+                                  "tests/cases/cosim_bench.sv"])
