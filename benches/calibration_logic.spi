@@ -3,8 +3,15 @@
 * before rise n. Every signal into it crosses with a single threshold, because an unknown state
 * between two thresholds counts as an extra clock edge.
 Vreset rst_source 0 pwl(0 0 {treset} 0 {treset + 100p} {vdd})
-Arx [clk rst_source dp dm] [clk_digital rst_digital dp_digital dm_digital] logic_in
+Arx [clk rst_source dp dm ph2] [clk_digital rst_digital dp_digital dm_digital ph2_digital] logic_in
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
+
+* BACKEND DECISIONS
+* The comparators clear dp and dm in the next phase 1, before CLK rises again, so the backend
+* registers them on ph2's fall, with the residue it takes there.
+Adp dp_digital ~ph2_digital null null dp_held null decision_register
+Adm dm_digital ~ph2_digital null null dm_held null decision_register
+.model decision_register d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p
 
 * BACKEND CODE
 * The 13-bit backend quantizes what the next stage keeps, clamps it to -4096..4095 and hands it over
@@ -30,7 +37,7 @@ Acode [bit12 bit11 bit10 bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0]
 .model code_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
 
 * LOGIC
-Acalibration [clk_digital rst_digital dp_digital dm_digital code12 code11 code10 code9 code8 code7 code6
+Acalibration [clk_digital rst_digital dp_held dm_held code12 code11 code10 code9 code8 code7 code6
 + code5 code4 code3 code2 code1 code0] [~bits_p1 ~bits_p2 ~bits_p3 ~bits_s] calibration_logic
 .model calibration_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/calibration"]
 

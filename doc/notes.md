@@ -237,6 +237,8 @@ The calibration bench takes the model's parameters from the block benches at the
 - The first runs with mismatch failed in 5 of 8 samples at tt_1v20_27c: the held phase-2 network's tail differed from the stage's by up to 11% at a held swing of -0.6 V, against the 2% the held point must keep. The network is a second instance of the OTA and its bias, which draws its own mismatch, and the stage's tail itself spread from 1085 to 1257 uA over the samples. The network's bias current is now scaled until its tail carries the stage's (benches/model_network.sp), which brought sample 1 from 1111.8 to 1215.2 uA against 1215.2, and every sample then passed.
 - The stretch row dither_tap is not met and cannot be with this definition. Every capacitor is reset for 24 ns, so the model's first tap is below 1e-14 of the dither weight at three corners and 4e-6 at ss_1v08_m40c, while the estimate over 2^26 conversions spreads by about 3.6e-4 of it. The error is therefore the estimate's own scatter over three times its spread, about 27% on average for a zero tap, and 27 to 36% in these runs. The logic applied no tap in any run, which is what design review finding 8 asks.
 
+- In the first `make cal` the logic in d_cosim counted no cycle with q not 0 over 32 conversions of the sine. It read dp and dm on the CLK rise after the conversion, but the comparators clear them in the next phase 1, before that rise, so both were always low there (record of the run at tt_1v20_27c, transistors with the extracted array). The deck's backend now registers dp and dm on ph2's fall, as it takes the residue there, and the logic counted 22 of 32 conversions with q not 0, with the codes it read equal to the held samples. The model registers its decisions with its code, so the model, logic and calibration benches were not affected.
+
 ## Calibration logic
 
 - The first cut of the calibration logic synthesises to 16,863 cells (207,000 um2, 1,125 flip-flops) on the typical library, far more than a correlator needs. Most of it is the sum of code squared with its digit-by-digit root, five saturations at the divider's output, the 50-bit divider and a wide correction path. The stock flow (flow/run.sh, NUM_CORES=2) spent 380 s of CPU up to global routing, 228 s of it in global routing, and detailed routing then ran 18 CPU minutes with 5,676 violations left after its first pass. That run was stopped.
