@@ -86,7 +86,7 @@ gain, tap_applied, the flags and every weight that the correction uses change on
 
 ## Timing
 
-The LFSR steps on the falling edge of CLK, so the bits of conversion n are on p1..s at rising edge n, when the stage takes conversion n. The backend's code of conversion n, with its dp and dm, is on the logic's inputs at rising edge n + 1.
+The LFSR steps on the falling edge of CLK, so the bits of conversion n are on p1..s at rising edge n, when the stage takes conversion n. The backend's code of conversion n, with its dp and dm, is on the logic's inputs at rising edge n + 1. The stage's comparators clear dp and dm in the phase 1 after their conversion, so the backend registers them on ph2's fall, where it takes the residue, and holds them with the code.
 
 | rising edge | p1..s on the outputs | code, dp, dm on the inputs | bits the logic pairs with the code | delayed bits |
 |---|---|---|---|---|
