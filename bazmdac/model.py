@@ -382,8 +382,8 @@ def extract(folder, noise=True):
     log = simulate(folder, "model_network", "model_network.sp")
     points = [line.split()[1:] for line in log.splitlines() if line.startswith("model-point ")]
     gains = [line.split()[1:] for line in log.splitlines() if line.startswith("model-gain ")]
-    if len(points) != 2 or len(gains) != 5 or any(len(fields) != 2 for fields in gains):
-        raise waves.WaveError(f"{len(points)} held points and {len(gains)} gains, 2 and 5 expected")
+    if len(points) != 1 or len(gains) != 3 or any(len(fields) != 2 for fields in gains):
+        raise waves.WaveError(f"{len(points)} held points and {len(gains)} gains, 1 and 3 expected")
     for target, od, common, held_tail in points:
         od, common, held_tail = float(od), float(common), float(held_tail)
         if abs(od - float(target)) > 2e-3:

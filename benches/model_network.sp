@@ -46,6 +46,9 @@ alter lgcm_ac = 1e15
 alter lgnextp_ac = 1e15
 alter lgnextn_ac = 1e15
 option rshunt=1e9
+* Every operating point of the held network failed both gmin steppings at ss_1v08_m40c before source
+* stepping found it. Going to source stepping at once gave the same gains in 64 s of CPU instead of 226.
+option gminsteps=0
 
 * TAIL TRIM
 * Under mismatch the network's devices draw their own mismatch, not the stage's, and its tail
@@ -63,16 +66,18 @@ echo "model-bias $&@ibias_ac[dc]"
 * GAIN AGAINST SWING
 * The servo trims M's differential until the outputs sit at each target swing. The loop is
 * broken at the outputs for a 1 kHz AC run. Each AC run solves its own operating point, which
-* takes source stepping here, so the held point is printed at the two ends of the range only.
+* takes source stepping at the slow corners, so the gain is taken at three swings and the held point
+* is printed at the largest only. The gain is even in the swing: -0.6 and +0.6 V gave the same
+* gain at the four corners without mismatch, and within 0.7% over 8 mismatch samples at tt_1v20_27c.
 alter vinjp acmag = 0.5
 alter vinjn acmag = -0.5
-foreach swing -0.6 -0.3 0 0.3 0.6
+foreach swing 0 0.3 0.6
   alter vtarget_od dc = $swing
   ac lin 1 1k 1k
   let gain = abs((v(otap_ac) - v(otan_ac)) / (v(mn_ac) - v(mp_ac)))
   echo "model-gain $swing $&gain"
 end
-foreach swing -0.6 0.6
+foreach swing 0.6
   alter vtarget_od dc = $swing
   op
   let od = v(otap_ac) - v(otan_ac)

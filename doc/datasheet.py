@@ -33,7 +33,7 @@ VIEWS = {
     "stage_typ": "extracted array", "stage": "extracted array", "settling": "extracted array",
     "thresholds": "extracted array", "startup": "extracted array", "offset": "extracted array",
     "capacitors": "extracted array", "ota": "schematic", "loop": "schematic", "noise": "schematic",
-    "subadc": "schematic", "clockgen": "schematic", "calibration": "model", "model": "model",
+    "subadc": "schematic", "clockgen": "schematic", "calibration": "model", "model": "model against the extracted array",
     "logic": "RTL", "reset": "RTL", "flow": "RTL through the flow",
 }
 

@@ -209,7 +209,7 @@ module stage_model (
 
     // gain depends on B_n, so a few fixed-point steps
     B_n = 0.0;
-    for (int step = 0; step < 8; step++) begin
+    for (int step = 0; step < 4; step++) begin
       A_ol = gain_at(B_n);
       L = cf + C_T / A_ol;
       gamma = (cf * rho_f + R_C / A_prev) / L;
