@@ -28,11 +28,11 @@ FIN = 1.9e6
 
 # VIEWS
 # The array is drawn and extracted, and every whole-stage transient simulates it so; the
-# small-signal and block benches run the schematic, and the calibration rows run the model.
+# block benches subadc and clockgen run the schematic alone, and the calibration rows run the model.
 VIEWS = {
     "stage_typ": "extracted array", "stage": "extracted array", "settling": "extracted array",
     "thresholds": "extracted array", "startup": "extracted array", "offset": "extracted array",
-    "capacitors": "extracted array", "ota": "schematic", "loop": "schematic", "noise": "schematic",
+    "capacitors": "extracted array", "ota": "extracted array", "loop": "extracted array", "noise": "extracted array",
     "subadc": "schematic", "clockgen": "schematic", "calibration": "model", "model": "model against the extracted array",
     "logic": "RTL", "reset": "RTL", "flow": "RTL through the flow",
 }
