@@ -25,36 +25,50 @@ with Vref = 0.6 V (VREFP 0.9 V, VREFN 0.3 V), q = dp - dm, and thresholds at plu
 
 ## Results
 
-The figures come from ngspice. The view is the same for every stage bench: the capacitor array and its switches extracted from the layout (layout/array.tcl, capacitances only), and the rest of the stage (OTA, bias, sub-ADC, clock generator, decoder, bootstraps) as hand-written schematic with wire estimates. The block benches subadc and clockgen are schematic alone. Each figure names its bench, run with `signoff sim signoff/bazmdac.toml BENCH --corner CORNER`; all of them come from one `signoff run signoff/bazmdac.toml` inside `bash .ci/run` on a clean clone (2026-12-21, 21.6 minutes on 8 cores). Transient benches are noiseless, so the SINAD figures carry no circuit noise; the noise row is an estimate from .noise and the sampled kT C.
+The figures come from ngspice and, for the rows marked model, from the real-number model in Verilator with its parameters taken from block benches at the same corner and sample. The stage benches, the small-signal benches (ota, loop, noise) and the model's block benches simulate the capacitor array and its switches extracted from the layout (layout/array.tcl, capacitances only) and the rest of the stage (OTA, bias, sub-ADC, clock generator, decoder, bootstraps) as hand-written schematic with wire estimates; this view is called extracted array below. The block benches subadc and clockgen are schematic alone. Each figure names its bench, run with `signoff sim signoff/bazmdac.toml BENCH --corner CORNER`; all of them come from one `signoff run signoff/bazmdac.toml` inside `bash .ci/run` on a clean clone (2026-12-21, 27.1 minutes on 8 cores). Transient benches are noiseless, so the SINAD figures carry no circuit noise. The noise row is an estimate from .noise and the sampled kT C, and the calibration adds that estimate to the model as Gaussian noise.
 
-| row | limit | tt_1v20_27c | ss_1v08_95c | ss_1v08_m40c | ff_1v32_m40c | bench |
-|---|---|---|---|---|---|---|
-| SINAD, 200 conversions (function_typ) | >= 61 dB | 83.2 | | | | stage_typ |
-| SINAD, 64 conversions (function) | >= 61 dB | 82.6 | 83.4 | 82.2 | 83.5 | stage |
-| power at 20 MS/s (power) | <= 5 mW | 2.94 | | | | stage_typ |
-| settling error, full-scale step with full dither (settling_error) | <= 0.1 % | 0.0007 | 0.0025 | 0.0052 | 0.0038 | settling |
-| settling error, residues near +-0.1 V after a full-scale one (small_settling, project) | <= 0.1 % | 0.0011 | 0.0025 | 0.0040 | 0.0087 | settling |
-| phase margin, phase-2 loop (phase_margin) | >= 60 deg | 85.1 | 87.6 | 98.3 | 84.1 | loop |
-| common-mode phase margin (cm_phase_margin) | >= 45 deg | 55.9 | 54.1 | 58.9 | 57.2 | loop |
-| OTA DC gain (dc_gain) | >= 60 dB | 71.5 | 65.7 | 72.0 | 75.7 | ota |
-| input-referred noise, estimate (input_noise) | <= 200 uVrms | 173.8 | 177.8 | 141.4 | 169.2 | noise |
-| start-up time (startup) | <= 1000 ns | 149.1 | 299.1 | 399.1 | 199.1 | startup |
-| upper threshold error, mean -+ 3 sigma of 20 samples (upper_threshold) | within 50 mV | -32.8 / +38.4 | | | | subadc |
-| lower threshold error, mean -+ 3 sigma of 20 samples (lower_threshold) | within 50 mV | -31.9 / +38.8 | | | | subadc |
-| upper threshold in the whole stage (stage_upper_threshold, project) | within 50 mV | +3 | +3 | +3 | +3 | thresholds |
-| lower threshold in the whole stage (stage_lower_threshold, project) | within 50 mV | -3 | -3 | -3 | -3 | thresholds |
-| slowest decision before phi2 (decision_margin, project) | >= 0 ps | 247.2 | 318.6 | 68.5 | 181.3 | thresholds |
-| clock edge-order margin (clock_order, project) | >= 0 ps | 60.9 | 101.6 | 103.5 | 38.9 | clockgen |
-| largest bootstrap voltage (bootstrap_stress, project) | <= 1.65 V | 1.39 | 1.35 | 1.41 | 1.40 | settling |
-| peak residue at 0 dBFS, full dither (peak_residue, project) | <= 1 Vref | 0.862 | 0.861 | 0.863 | 0.862 | settling |
-| OTA offset, mean -+ 3 sigma of 8 samples (ota_offset, project) | within 5 mV | -2.11 / +2.51 | | | | offset |
-| delta, mean -+ 3 sigma of 20 samples (dac_delta, project) | within 0.1 % | -0.061 / +0.060 | | | | capacitors |
-| DAC to dither ratio error, mean -+ 3 sigma of 20 samples (dac_dither_ratio, project) | within 0.3 % | -0.162 / +0.190 | | | | capacitors |
-| Cx to DAC ratio error, mean -+ 3 sigma of 20 samples (input_dac_ratio, project) | within 0.15 % | -0.108 / +0.079 | | | | capacitors |
+| row | limit | tt_1v20_27c | ss_1v08_95c | ss_1v08_m40c | ff_1v32_m40c | view | bench |
+|---|---|---|---|---|---|---|---|
+| SINAD, 200 conversions (function_typ) | >= 61 dB | 83.2 |  |  |  | extracted array | stage_typ |
+| SINAD, 64 conversions (function) | >= 61 dB | 82.6 | 83.4 | 82.2 | 83.5 | extracted array | stage |
+| power at 20 MS/s (power) | <= 5 mW | 2.94 |  |  |  | extracted array | stage_typ |
+| settling error, full-scale step with full dither (settling_error) | <= 0.1 % | 0.0007 | 0.0025 | 0.0052 | 0.0038 | extracted array | settling |
+| phase margin, phase-2 loop (phase_margin) | >= 60 deg | 85.1 | 87.6 | 98.3 | 84.1 | extracted array | loop |
+| common-mode phase margin (cm_phase_margin) | >= 45 deg | 55.9 | 54.1 | 58.9 | 57.2 | extracted array | loop |
+| OTA DC gain (dc_gain) | >= 60 dB | 71.5 | 65.7 | 72.0 | 75.7 | extracted array | ota |
+| input-referred noise, estimate (input_noise) | <= 200 uVrms | 173.8 | 177.8 | 141.4 | 169.2 | extracted array | noise |
+| start-up time (startup) | <= 1000 ns | 149.1 | 299.1 | 399.1 | 199.1 | extracted array | startup |
+| upper threshold error, mean -+ 3 sigma of 20 samples (upper_threshold) | within 50 mV | -32.8 / +38.4 |  |  |  | schematic | subadc |
+| lower threshold error, mean -+ 3 sigma of 20 samples (lower_threshold) | within 50 mV | -31.9 / +38.8 |  |  |  | schematic | subadc |
+| model residue against the transistors (model_agreement) | <= 0.2 % FS | 0.0207 | 0.0160 | 0.0225 | 0.0169 | extracted array and model | model |
+| DAC mismatch estimate error ratio (dac_estimate) | <= 1 | 0.261 | 0.261 | 0.261 | 0.302 | model | calibration |
+| DAC mismatch estimate error ratio, worst of 8 mismatch samples (dac_estimate_mismatch) | <= 1 | 0.363 |  |  |  | model | calibration |
+| SNDR after calibration, -1 dBFS (sndr) | >= 61 dB | 64.7 | 64.6 | 66.2 | 64.8 | model | calibration |
+| SFDR after calibration (sfdr, stretch) | >= 72 dB | 80.6 | 83.0 | 80.3 | 80.4 | model | calibration |
+| first delayed-tap estimate error (dither_tap, stretch, not met) | <= 20 % | 30.9 | 35.4 | 35.9 | 27.4 | model | calibration |
+| SNDR after calibration, worst of 8 mismatch samples (sndr_mismatch, stretch) | >= 61 dB | 64.5 |  |  |  | model | calibration |
+| failures of the logic bench (logic_bench) | 0 | 0 |  |  |  | RTL and model | logic |
+| outputs unknown after reset, Icarus (logic_reset) | 0 | 0 |  |  |  | RTL | reset |
+| routing violations, stock OpenROAD flow (flow_violations) | 0 | 0 |  |  |  | routed logic | flow |
+| worst setup slack, slow and fast libraries, 5% derate (flow_setup) | >= 0 ns | 13.61 |  |  |  | routed logic | flow |
+| worst hold slack, slow and fast libraries, 5% derate (flow_hold) | >= 0 ns | 0.153 |  |  |  | routed logic | flow |
+| upper threshold in the whole stage (stage_upper_threshold, project) | within 50 mV | +3 | +3 | +3 | +3 | extracted array | thresholds |
+| lower threshold in the whole stage (stage_lower_threshold, project) | within 50 mV | -3 | -3 | -3 | -3 | extracted array | thresholds |
+| slowest decision before phi2 (decision_margin, project) | >= 0 ps | 247.2 | 318.6 | 68.5 | 181.3 | extracted array | thresholds |
+| clock edge-order margin (clock_order, project) | >= 0 ps | 60.9 | 101.6 | 103.5 | 38.9 | schematic | clockgen |
+| largest bootstrap voltage (bootstrap_stress, project) | <= 1.65 V | 1.39 | 1.35 | 1.41 | 1.40 | extracted array | settling |
+| settling error, residues near +-0.1 V after a full-scale one (small_settling, project) | <= 0.1 % | 0.0011 | 0.0025 | 0.0040 | 0.0087 | extracted array | settling |
+| peak residue at 0 dBFS, full dither (peak_residue, project) | <= 1 Vref | 0.862 | 0.861 | 0.863 | 0.862 | extracted array | settling |
+| OTA offset, mean -+ 3 sigma of 8 samples (ota_offset, project) | within 5 mV | -2.11 / +2.51 |  |  |  | extracted array | offset |
+| delta, mean -+ 3 sigma of 20 samples (dac_delta, project) | within 0.1 % | -0.061 / +0.060 |  |  |  | extracted array alone | capacitors |
+| DAC to dither ratio error, mean -+ 3 sigma of 20 samples (dac_dither_ratio, project) | within 0.3 % | -0.162 / +0.190 |  |  |  | extracted array alone | capacitors |
+| Cx to DAC ratio error, mean -+ 3 sigma of 20 samples (input_dac_ratio, project) | within 0.15 % | -0.108 / +0.079 |  |  |  | extracted array alone | capacitors |
 
-Every row above is met. The subadc and clockgen figures are schematic alone; every other figure has the array extracted. The mismatch rows draw from seed 1 at tt_1v20_27c.
+Every binding row is met. The mismatch rows draw from seed 1 at tt_1v20_27c only; the three other corners of a mismatch row are not run. Stretch rows gate nothing: SFDR after calibration is met, and the first delayed-tap estimate is not (27.4 to 35.9% against 20%). Every capacitor is reset for 24 ns, so the model's tap is at most 1e-8 of the dither weight at three corners and 3.7e-6 at ss_1v08_m40c, while the estimate over 2^26 conversions spreads by about 3.6e-4 of it. The bench divides the error by the larger of the tap and three times that spread, so for a zero tap it prints the estimate's own scatter, about 27% on average (design review, case 8; doc/notes.md, Calibration). The logic applied no tap in any of these runs.
 
-The noise row adds the charge frozen on the summing nodes (kT times the capacitance on M, read by AC at 1 MHz in phase 1) to the .noise of the phase-2 loop read at the next stage's held sample behind its bootstrapped switch, from 1 kHz to 10 GHz, with the next stage's own devices taken out. Mismatch rows are drawn at the typical corner only; the three other corners of a mismatch row are not run. The rows of the calibration and the logic have no bench yet; they, and the parts not built, are listed in signoff/pending. The model bench (row model_agreement) was run with `signoff sim` at the four corners after that clean-clone run, and its figures are in doc/notes.md, section Model.
+The noise row adds the charge frozen on the summing nodes (kT times the capacitance on M, read by AC at 1 MHz in phase 1) to the .noise of the phase-2 loop read at the next stage's held sample behind its bootstrapped switch, from 1 kHz to 10 GHz, with the next stage's own devices taken out.
+
+The model bench runs 16 whole-stage conversions after 12 at fixed inputs that give the model its DAC-to-dither step ratio (design review, case 12), with samples 1 mV apart around the upper threshold, and feeds the transistors' own decisions into the model (case 3). The calibration bench runs the model with the logic for 2^26 conversions of the 1.9 MHz, -1 dBFS sine, then reads SNDR and SFDR from a coherent record of 16384 corrected codes; before calibration, with nominal weights, the same record gives 56.0 dB of SNDR at tt_1v20_27c. The DAC estimate ratio is |delta estimate - delta| over the larger of 0.1 |delta| and 3e-4, with delta from the array's own capacitor bench at the same corner and sample.
 
 The array's own configuration (signoff/array.toml, `signoff run signoff/array.toml`) runs DRC, LVS and capacitance extraction of the drawn array and holds one row, the extracted mean DAC capacitor over 15 times the mean dither capacitor:
 
@@ -62,37 +76,38 @@ The array's own configuration (signoff/array.toml, `signoff run signoff/array.to
 |---|---|---|---|---|---|
 | extracted mean DAC capacitor over 15 times the mean dither capacitor, error (dac_dither_drawn) | within 0.1 % | 0.00057 | 0.00015 | 0.00072 | extracted, no mismatch |
 
-DRC and LVS of the array are clean in the same run, and its planted fault fails LVS as it must.
-
-The array with its switches measures 135.5 x 186.1 um, 25,210 um2 (reported by layout/array.tcl and by signoff as array.area_um2).
+DRC and LVS of the array are clean in the same run, and its planted fault fails LVS as it must. The array with its switches measures 135.5 x 186.1 um, 25,210 um2 (reported by layout/array.tcl and by signoff as array.area_um2).
 
 ![array layout](doc/array.png)
 
-Outside CI, `make crossings` ran each block's shortest bench at the corners that the sign-off corners keep apart (slow and cold, fast and hot at 1.08 V, slow transistors with best-case passives, fast ones with worst-case passives). Its figures, and the two that miss (the OTA's DC gain and the noise at ff_1v08_95c), are in doc/notes.md, section Crossings, and in signoff/pending.
+doc/datasheet.md gives every row with its least, typical and greatest value, the mismatch statistics and the main curves (spectrum before and after calibration, residue against input, settling at the slow corner, convergence of the calibration). `make datasheet` wrote it from the run above.
+
+Outside CI, `make crossings` ran each block's shortest bench at the corners that the sign-off corners keep apart (slow and cold, fast and hot at 1.08 V, slow transistors with best-case passives, fast ones with worst-case passives). Its figures, and the three that miss (the OTA's DC gain and the noise at ff_1v08_95c, and the comparator mismatch with fast transistors), are in doc/notes.md, section Crossings, and in signoff/pending. That run came before the last clock change of the comparators and was not repeated.
 
 ## Getting started
 
-The project needs ngspice 45 with OSDI and d_cosim, Icarus Verilog, Python 3 with NumPy, pytest and matplotlib, Verilator 5.046, Magic with the kit's technology files (it draws the array), and `signoff`, the project's sign-off tool, installed on the machine; signoff runs the DRC, LVS and extraction of the array. On a fresh machine:
+The project needs ngspice 45 with OSDI and d_cosim, Icarus Verilog, Verilator (5.046 here), Yosys, Python 3 with NumPy, pytest and matplotlib, Magic with the kit's technology files (it draws the array), OpenROAD with its stock flow for ihp-sg13g2 at $FLOW_HOME, and `signoff`, the project's sign-off tool, installed on the machine; signoff runs the DRC, LVS and extraction of the array. On a fresh machine:
 
     python3 -m pip install -r requirements.txt && make typ
     make test
 
-`make typ` builds the dither logic for d_cosim, draws the array and runs the whole stage at typical with a 1.9 MHz, -1 dBFS sine over 200 conversions. `make test` runs the tests of the measurement code, then `signoff run` on signoff/array.toml and on signoff/bazmdac.toml, and prints signoff/pending. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. `bash .ci/run` installs what it can from apt and pip and runs `make test`.
+`make typ` builds the dither logic for d_cosim, draws the array and runs the whole stage at typical with a 1.9 MHz, -1 dBFS sine over 200 conversions. `make test` builds the logic and the model, runs the tests of the measurement code, then `signoff run` on signoff/array.toml and on signoff/bazmdac.toml, and prints signoff/pending. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. `bash .ci/run` installs what it can from apt and pip and runs `make test`.
 
 | target | runs |
 |---|---|
 | make typ | stage_typ at tt_1v20_27c |
 | make corners CORNER=NAME | stage_typ at that corner |
 | make mc SEED=N | subadc and the array's capacitor ratios over 20 mismatch samples and the OTA offset over 8, from seed N, at tt_1v20_27c |
-| make model | builds the Verilator binaries of the real-number model under build/model/ |
+| make model | builds the Verilator binaries under build/model/: the model on a stimulus file, the calibration testbench and the logic bench |
+| make cal | the calibration logic with the transistor stage in d_cosim for 24 conversions at tt_1v20_27c (benches/cal.toml), printing its partial correlations every 4 conversions, then the calibration bench at tt_1v20_27c without mismatch (the model with the logic to 2^26 conversions) |
+| make datasheet | doc/datasheet.md and its plots from the last `signoff run` of signoff/bazmdac.toml |
 | make layout | draws the array with Magic into build/layout/array.gds and prints its area |
 | make pex | extracts the drawn array with signoff (signoff extract signoff/array.toml array) |
 | make picture | redraws doc/array.png from the GDS (needs $PYTHON_EXE with the klayout module) |
 | make crossings | the block benches at the crossing corners of benches/crossings.toml, outside CI |
 | make test | the tests, then signoff run on both configurations |
-| make model | builds the Verilator testbench of the calibration into build/model/ |
-| make cal | the calibration logic with the transistor stage in d_cosim for 24 conversions at tt_1v20_27c (benches/cal.toml), printing its partial correlations, then the calibration bench at tt_1v20_27c without mismatch |
-| make datasheet | doc/datasheet.md and its plots from the last `signoff run` of signoff/bazmdac.toml (needs matplotlib) |
+
+The flow bench (flow/run.sh) runs the stock OpenROAD flow on the calibration logic through routing and reads its slack at the slow and fast libraries. The flow's own `make lvs` fails as installed, so it is not run, and the routed logic has no LVS.
 
 ## Ports
 
@@ -122,21 +137,35 @@ Each conversion n runs from one CLK rise to the next. The table fixes which bits
 | comparators decide q | rise of phic, four gates into the hold; dp and dm stay low until the decision and hold it until phic falls in the next phase 1 |
 | DAC and dither plates switch | phi2 of conversion n, which rises 0.85 ns after phic at ss_1v08_m40c, after the slowest decision |
 | residue n is taken by the next stage and the backend | fall of ph2, two gate delays before the plate switches open |
-| the logic pairs code n with | the p and s it launched at the CLK fall before conversion n |
+| the backend registers dp and dm of conversion n | fall of ph2, with the residue |
+| the logic pairs code n with | the p and s it launched at the CLK fall before conversion n, and reads code n with its dp and dm at the CLK rise of conversion n + 1 |
 
 The stage benches read p and s at the logic's outputs just before the CLK rise that samples conversion n, and the code from the next stage's held sample, so a bit applied one cycle late breaks the fitted SINAD. The thresholds bench prints the margin between the slowest decision of its staircase and phi2's rise (row decision_margin).
 
 ## Sign-off
 
-`signoff/bazmdac.toml` includes the locked limits (`signoff/bazmdac.limits.toml`, an unedited copy), lists the leaf cells and gives the array its layout key, so every stage bench simulates the array extracted; the decks include the levels above the leaf cells (`cells/subadc.spice`, `cells/stage.spice`). Besides the rows of the specification it holds the project's own rows: the clock edge order, the largest bootstrap voltage, the small-residue settling, the peak residue at 0 dBFS with full dither, the OTA offset over mismatch, the three capacitor ratios over mismatch (delta, the DAC to dither ratio and the Cx to DAC ratio), both sub-ADC thresholds as the whole stage sees them and the decision margin. The planted fault `late_handover` (tests/faults/late_handover.patch) takes ph2 from phi2b instead of the early chain and must fail the clock order row.
+`signoff/bazmdac.toml` includes the locked limits (`signoff/bazmdac.limits.toml`, an unedited copy), lists the leaf cells and gives the array its layout key, so every stage bench simulates the array extracted; the decks include the levels above the leaf cells (`cells/subadc.spice`, `cells/stage.spice`). Besides the rows of the specification it holds the project's own rows: the clock edge order, the largest bootstrap voltage, the small-residue settling, the peak residue at 0 dBFS with full dither, the OTA offset over mismatch, the three capacitor ratios over mismatch (delta, the DAC to dither ratio and the Cx to DAC ratio), both sub-ADC thresholds as the whole stage sees them and the decision margin.
 
-`signoff/array.toml` is of kind analog: DRC, LVS and capacitance extraction of the array, and the extracted DAC to dither ratio at tt_1v20_27c, ss_1v08_95c and ff_1v32_m40c. Its planted fault `dither_on_dac` (tests/faults/dither_on_dac.patch) draws the first dither unit of the middle row as a CD+ unit and must fail LVS.
+The model, calibration, logic, reset and flow benches are command benches. The model and calibration benches (benches/model_bench.py, benches/calibration.py) run their block benches at the corner and sample through signoff's header and netlist into their own run folder (bazmdac/model.py), then the Verilator binaries that `make model` built. The logic, reset and flow benches simulate no corner and hold their rows at tt_1v20_27c.
 
-Every row not met and every part not built yet stands in signoff/pending with its reason, and doc/notes.md keeps the analysis of each miss.
+Four planted faults must each fail their row:
+
+| fault | slip | must fail |
+|---|---|---|
+| late_handover | ph2 taken from phi2b instead of the early chain (clock generator) | clock_order |
+| dac_choice | the latched s instead of its complement on the CD- drive (decoder), so both DAC capacitors serve when s = 1 | model_agreement |
+| code_paired_late | each code paired with the bits of the conversion before it (calibration logic) | logic_bench |
+| dither_on_dac | the first dither unit of the middle row drawn as a CD+ unit (array layout, signoff/array.toml) | LVS |
+
+`signoff/array.toml` is of kind analog: DRC, LVS and capacitance extraction of the array, and the extracted DAC to dither ratio at tt_1v20_27c, ss_1v08_95c and ff_1v32_m40c.
+
+In the run above both configurations ended with SIGNOFF PASS, every planted fault failing its row.
+
+Every row not met and every part not built yet stands in signoff/pending with its reason, and doc/notes.md keeps the analysis of each miss. What stands there now are the three misses at the crossings outside the sign-off corners.
 
 ## Run times
 
-A whole `bash .ci/run` on a clean clone of the final commit took 21.6 minutes of wall time on this 8-core machine and 143 core-minutes (8574 s of user and 26 s of system time, from /usr/bin/time around the whole run; the run before it, with the same figures, took 22.6 minutes and 151 core-minutes), inside the 180 core-minutes that keep a 2-core machine within its 120 minutes; there it should take about 80 minutes. The 200-conversion record (stage_typ at tt_1v20_27c) ran 15.3 minutes of one core in both runs for 209 clock periods, 8 of them warm-up and one after the last: 4.4 s a conversion, with gear integration at reltol=2e-3 (doc/notes.md, Simulation time). The subadc bench takes about 75 s of one core a mismatch sample.
+A whole `bash .ci/run` on a clean clone took 27.1 minutes of wall time on this 8-core machine and 168 core-minutes (user and system time from /usr/bin/time around the whole run), against the 180 core-minutes that keep a 2-core machine within its 120 minutes. The 200-conversion record (stage_typ at tt_1v20_27c) ran 16.2 minutes of one core for 209 clock periods, 8 of them warm-up and one after the last, with gear integration at reltol=2e-3 (doc/notes.md, Simulation time). The other long parts are the calibration bench, about 1.9 minutes of one core a run (a whole-stage run of 33 conversions, the held phase-2 network and 2^26 conversions of the model with the logic in Verilator) at four corners and 8 samples, the four 64-conversion stage records, the thresholds staircases, the small-signal benches, the model bench and its planted fault at four corners each, and the flow bench, about 10 core-minutes with NUM_CORES=2. The subadc bench takes about 75 s of one core a mismatch sample.
 
 ## Layout of the repository
 
@@ -146,9 +175,9 @@ A whole `bash .ci/run` on a clean clone of the final commit took 21.6 minutes of
 | layout/ | the Magic Tcl script that draws the array and its switches, and the script that draws doc/array.png |
 | rtl/ | the dither LFSR, the calibration logic and their d_cosim wrappers |
 | model/ | the real-number SystemVerilog stage and the bench that runs it on a stimulus file |
-| benches/ | ngspice decks and the scripts that turn their records into figures; benches/crossings.toml for `make crossings` |
+| benches/ | ngspice decks, the command benches, the logic and calibration testbenches, and the scripts that turn their records into figures; benches/crossings.toml for `make crossings`, benches/cal.toml for `make cal` |
 | flow/ | the OpenROAD flow script of the calibration logic, its configuration and constraints |
-| bazmdac/ | measurement code: waveform reading, sine fit and SINAD, settling, loop gain, noise, start-up, thresholds, capacitor ratios |
+| bazmdac/ | measurement code: waveform reading, sine fit and SINAD, FFT SNDR and SFDR, settling, loop gain, noise, start-up, thresholds, capacitor ratios, model parameter extraction, calibration files, flow reports |
 | tests/ | tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| doc/ | design notes, the design review table and the array picture |
+| doc/ | design notes, the design review table, the calibration logic, the datasheet and its generator, the pictures |

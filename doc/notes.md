@@ -58,6 +58,8 @@ Each entry is a design failure met while building the stage, with its cause and 
 
 - The small-signal benches (ota, loop, noise) take their held operating point from a 400 ns transient of the whole stage, which ran at reltol=1e-4. At reltol=1e-3 the dc gain, both phase margins and the noise were the same to the printed digit at the four signoff corners (extracted array, signoff sim of each bench), and the CPU time of a bench fell from 150 to 210 s to 67 to 127 s.
 
+- The first whole run with the model, calibration, logic and flow benches took 217 core-minutes (clean-clone .ci/run, 39.2 minutes on 8 cores), against the 180 a 2-core machine allows. The held phase-2 network of the model's extraction was the largest part that could shrink: at ss_1v08_m40c each of its operating points failed both gmin steppings before source stepping found it, 225 s of CPU for one network run. The network now goes to source stepping at once (option gminsteps=0), takes the gain at three swings (0, 0.3 and 0.6 V, the gain being even in the swing) and checks the held point at the largest, which gave the same gains and brought the network run to 46 s at ss_1v08_m40c and 33 s at tt_1v20_27c (signoff sim of the model and calibration benches). The model takes four fixed-point steps of its gain instead of eight, which left every figure of both benches unchanged to the printed digit and cut the 2^26-conversion testbench from 34 to 22 s. The same gmin option in the small-signal benches' held operating point saved no CPU time that stood out from the load of the machine (ota, loop and noise at the four corners, signoff sim), and was not kept. The next clean-clone run, with the same figures, took 168 core-minutes and 27.1 minutes.
+
 - The subadc bench runs the clock generator and the input bootstraps with the comparators, so that the plates and clocks are the stage's; a sample takes about 75 s of one core at tt_1v20_27c (20 samples in 4 minutes on six cores). Its bisection takes nine steps a threshold, which leaves 0.4 mV of its 200 mV span, instead of twelve.
 
 ## Array layout
@@ -235,7 +237,7 @@ The calibration bench takes the model's parameters from the block benches at the
 
 - Before calibration (nominal weights) the same record gives 56.0 dB of SNDR and 61.7 dB of SFDR at tt_1v20_27c. The delta of the array is near zero without mismatch (-1.4e-5), so the ratio's denominator is the floor of 3e-4 and the figure is the estimate's own spread, about 9e-5.
 - The first runs with mismatch failed in 5 of 8 samples at tt_1v20_27c: the held phase-2 network's tail differed from the stage's by up to 11% at a held swing of -0.6 V, against the 2% the held point must keep. The network is a second instance of the OTA and its bias, which draws its own mismatch, and the stage's tail itself spread from 1085 to 1257 uA over the samples. The network's bias current is now scaled until its tail carries the stage's (benches/model_network.sp), which brought sample 1 from 1111.8 to 1215.2 uA against 1215.2, and every sample then passed.
-- The stretch row dither_tap is not met and cannot be with this definition. Every capacitor is reset for 24 ns, so the model's first tap is below 1e-14 of the dither weight at three corners and 4e-6 at ss_1v08_m40c, while the estimate over 2^26 conversions spreads by about 3.6e-4 of it. The error is therefore the estimate's own scatter over three times its spread, about 27% on average for a zero tap, and 27 to 36% in these runs. The logic applied no tap in any run, which is what design review finding 8 asks.
+- The stretch row dither_tap is not met and cannot be with this definition. Every capacitor is reset for 24 ns, so the model's first tap is at most 1e-8 of the dither weight at three corners and 3.7e-6 at ss_1v08_m40c, while the estimate over 2^26 conversions spreads by about 3.6e-4 of it. The error is therefore the estimate's own scatter over three times its spread, about 27% on average for a zero tap, and 27 to 36% in these runs. The logic applied no tap in any run, which is what design review finding 8 asks.
 
 - In the first `make cal` the logic in d_cosim counted no cycle with q not 0 over 32 conversions of the sine. It read dp and dm on the CLK rise after the conversion, but the comparators clear them in the next phase 1, before that rise, so both were always low there (record of the run at tt_1v20_27c, transistors with the extracted array). The deck's backend now registers dp and dm on ph2's fall, as it takes the residue there, and the logic counted 22 of 32 conversions with q not 0, with the codes it read equal to the held samples. The model registers its decisions with its code, so the model, logic and calibration benches were not affected.
 
