@@ -1,5 +1,4 @@
 #!/bin/bash
-# Cases of the logic bench, each a run of the Verilator binary with its own parameter file.
 set -uo pipefail
 
 binary=build/model/logic_bench

@@ -1,5 +1,4 @@
 #!/bin/bash
-# Stock OpenROAD flow on the calibration logic, then its worst slacks and routing violations.
 set -euo pipefail
 
 root=$(pwd)

@@ -252,6 +252,6 @@ The calibration bench takes the model's parameters from the block benches at the
 ## Planted fault
 
 - The first run of the planted fault late_handover did not fail the clock order row although the hand-over lead went to -84 to -203 ps. The clock bench built its list of margins with ngspice's compose, which reads '82.7 -84.5' as a subtraction and so hid every negative margin. The bench now fills its vectors element by element, and the fault fails the row (-128 ps at tt_1v20_27c).
-- The planted logic fault code_paired_late pairs each code with the bits of the conversion before it. On a patched copy built against a stand-in of the stage model, the logic bench gave failures = 23 (every case fails its gain, delta or tap checks), and 0 on the clean copy. After the second cut of the logic, built against the model of the model branch, it gave failures = 23 again, and 0 on the clean copy.
+- The planted logic fault code_paired_late pairs each code with the bits of the conversion before it. On a patched copy the logic bench gave failures = 23 (every case fails its gain, delta or tap checks) against 0 on the clean copy, with both cuts of the logic, and the clean-clone run's fault check caught it.
 - The planted layout fault dither_on_dac writes the first dither unit of the map's middle row as a CD+ unit. LVS of the array's own configuration catches it: the first dither group has no capacitor on either side, and CD+ has one unit too many.
 - The planted fault dac_choice wires the latched s instead of its complement to the CD- drive, so both DAC capacitors serve a nonzero decision when s = 1 and neither does when s = 0. The step fit then finds a DAC step that depends on s (0.597 V of s q at tt_1v20_27c), while the model takes CD+ and CD- from the capacitor bench. On a patched copy the model bench gave 49.7% FS at tt_1v20_27c and 49.8% at ss_1v08_m40c against 0.2; the two other corners were not run with the fault. The stage benches fit a weight for s q, so their SINAD would take up such a step; they were not run with the fault.
