@@ -165,7 +165,7 @@ Every row not met and every part not built yet stands in signoff/pending with it
 
 ## Run times
 
-A whole `bash .ci/run` on a clean clone took 27.1 minutes of wall time on this 8-core machine and 168 core-minutes (user and system time from /usr/bin/time around the whole run), against the 180 core-minutes that keep a 2-core machine within its 120 minutes. The 200-conversion record (stage_typ at tt_1v20_27c) ran 16.2 minutes of one core for 209 clock periods, 8 of them warm-up and one after the last, with gear integration at reltol=2e-3 (doc/notes.md, Simulation time). The other long parts are the calibration bench, about 1.9 minutes of one core a run (a whole-stage run of 33 conversions, the held phase-2 network and 2^26 conversions of the model with the logic in Verilator) at four corners and 8 samples, the four 64-conversion stage records, the thresholds staircases, the small-signal benches, the model bench and its planted fault at four corners each, and the flow bench, about 10 core-minutes with NUM_CORES=2. The subadc bench takes about 75 s of one core a mismatch sample.
+A whole `bash .ci/run` on a clean clone took 27.1 minutes of wall time on this 8-core machine and 168 core-minutes (user and system time from /usr/bin/time around the whole run), against the 180 core-minutes that keep a 2-core machine within its 120 minutes. The 200-conversion record (stage_typ at tt_1v20_27c) ran 16.2 minutes of one core for 209 clock periods, 8 of them warm-up and one after the last, with gear integration at reltol=2e-3 (doc/notes.md, Simulation time). The other long parts are the calibration bench, about 1.9 minutes of one core a run (a whole-stage run of 33 conversions, the held phase-2 network and 2^26 conversions of the model with the logic in Verilator) at four corners and 8 samples, the four 64-conversion stage records, the thresholds staircases, the small-signal benches, the model bench and its planted fault at four corners each, and the flow bench, about 10 core-minutes with NUM_CORES=2. The subadc bench takes about 75 s of one core a mismatch sample. `make cal` on a fresh clone, its builds included, took 5.8 minutes and 5.9 core-minutes.
 
 ## Layout of the repository
 
