@@ -1,4 +1,26 @@
 // Real-number model of the stage, from the state recursion of the fixed-feedback MDAC.
+package stage_text;
+
+  // WORDS OF A LINE
+  // $sscanf in Verilator returns -1 once the line runs out, so lines are split into words here and
+  // every number is checked on its own. A # starts a comment.
+  function automatic void split_words(string line, output string words[$]);
+    string word = "";
+    words.delete();
+    for (int i = 0; i < line.len(); i++) begin
+      if (line[i] == "#") break;
+      if (line[i] inside {" ", "\t", "\n", "\r"}) begin
+        if (word.len() > 0) words.push_back(word);
+        word = "";
+      end else begin
+        word = {word, string'(line[i])};
+      end
+    end
+    if (word.len() > 0) words.push_back(word);
+  endfunction
+
+endpackage
+
 module stage_model (
   input  logic clk,
   input  real  vin,
@@ -41,11 +63,9 @@ module stage_model (
   endfunction
 
   // PARAMETER FILE
-  // $sscanf in Verilator returns -1 once the line runs out, so each line is split into words here
-  // and every number is checked on its own.
   task automatic read_parameters(string path);
     int fd;
-    string line, word, name;
+    string line, name;
     string words[$];
     real value, swing, aol;
     real values[string];
@@ -60,18 +80,7 @@ module stage_model (
     if (fd == 0) $fatal(1, "stage_model: cannot open parameter file '%s'", path);
     while ($fgets(line, fd) > 0) begin
       number++;
-      words.delete();
-      word = "";
-      for (int i = 0; i < line.len(); i++) begin
-        if (line[i] == "#") break;
-        if (line[i] inside {" ", "\t", "\n", "\r"}) begin
-          if (word.len() > 0) words.push_back(word);
-          word = "";
-        end else begin
-          word = {word, string'(line[i])};
-        end
-      end
-      if (word.len() > 0) words.push_back(word);
+      stage_text::split_words(line, words);
       if (words.size() == 0) continue;
 
       name = words[0];

@@ -19,7 +19,7 @@ module stage_model_bench;
   // A stimulus line holds vin p1 p2 p3 s dp dm; a result line holds residue code dp dm.
   // Without +decisions the model uses its own thresholds and the dp, dm columns are ignored.
   initial begin
-    string stimulus_path, results_path, line, word;
+    string stimulus_path, results_path, line;
     string words[$];
     int stimulus, results, number;
     logic bits[6];
@@ -37,17 +37,7 @@ module stage_model_bench;
     #1;
     while ($fgets(line, stimulus) > 0) begin
       number++;
-      words.delete();
-      word = "";
-      for (int i = 0; i < line.len(); i++) begin
-        if (line[i] inside {" ", "\t", "\n", "\r"}) begin
-          if (word.len() > 0) words.push_back(word);
-          word = "";
-        end else begin
-          word = {word, string'(line[i])};
-        end
-      end
-      if (word.len() > 0) words.push_back(word);
+      stage_text::split_words(line, words);
       if (words.size() != 7) $fatal(1, "stage_model_bench: %s:%0d: seven fields needed", stimulus_path, number);
       void'($sscanf(words[0], "%f", value));
       foreach (bits[k]) begin
