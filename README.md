@@ -25,7 +25,7 @@ with Vref = 0.6 V (VREFP 0.9 V, VREFN 0.3 V), q = dp - dm, and thresholds at plu
 
 ## Results
 
-The figures come from ngspice and, for the rows marked model, from the real-number model in Verilator with its parameters taken from block benches at the same corner and sample. The stage benches, the small-signal benches (ota, loop, noise) and the model's block benches simulate the capacitor array and its switches extracted from the layout (layout/array.tcl, capacitances only) and the rest of the stage (OTA, bias, sub-ADC, clock generator, decoder, bootstraps) as hand-written schematic with wire estimates; this view is called extracted array below. The block benches subadc and clockgen are schematic alone. Each figure names its bench, run with `signoff sim signoff/bazmdac.toml BENCH --corner CORNER`; all of them come from one `signoff run signoff/bazmdac.toml` inside `bash .ci/run` on a clean clone (2026-12-21, 27.1 minutes on 8 cores). Transient benches are noiseless, so the SINAD figures carry no circuit noise. The noise row is an estimate from .noise and the sampled kT C, and the calibration adds that estimate to the model as Gaussian noise.
+The figures come from ngspice and, for the rows marked model, from the real-number model in Verilator with its parameters taken from block benches at the same corner and sample. The stage benches, the small-signal benches (ota, loop, noise) and the model's block benches simulate the capacitor array and its switches extracted from the layout (layout/array.tcl, capacitances only) and the rest of the stage (OTA, bias, sub-ADC, clock generator, decoder, bootstraps) as hand-written schematic with wire estimates; this view is called extracted array below. The block benches subadc and clockgen are schematic alone. Each figure names its bench, run with `signoff sim signoff/bazmdac.toml BENCH --corner CORNER`; all of them come from one `signoff run signoff/bazmdac.toml` inside `bash .ci/run` on a clean clone (2026-12-21, 30.9 minutes on 8 cores; two earlier runs of the same benches gave the same figures). Transient benches are noiseless, so the SINAD figures carry no circuit noise. The noise row is an estimate from .noise and the sampled kT C, and the calibration adds that estimate to the model as Gaussian noise.
 
 | row | limit | tt_1v20_27c | ss_1v08_95c | ss_1v08_m40c | ff_1v32_m40c | view | bench |
 |---|---|---|---|---|---|---|---|
@@ -165,7 +165,7 @@ Every row not met and every part not built yet stands in signoff/pending with it
 
 ## Run times
 
-A whole `bash .ci/run` on a clean clone took 27.1 minutes of wall time on this 8-core machine and 168 core-minutes (user and system time from /usr/bin/time around the whole run), against the 180 core-minutes that keep a 2-core machine within its 120 minutes. The 200-conversion record (stage_typ at tt_1v20_27c) ran 16.2 minutes of one core for 209 clock periods, 8 of them warm-up and one after the last, with gear integration at reltol=2e-3 (doc/notes.md, Simulation time). The other long parts are the calibration bench, about 1.9 minutes of one core a run (a whole-stage run of 33 conversions, the held phase-2 network and 2^26 conversions of the model with the logic in Verilator) at four corners and 8 samples, the four 64-conversion stage records, the thresholds staircases, the small-signal benches, the model bench and its planted fault at four corners each, and the flow bench, about 10 core-minutes with NUM_CORES=2. The subadc bench takes about 75 s of one core a mismatch sample. `make cal` on a fresh clone, its builds included, took 5.8 minutes and 5.9 core-minutes.
+A whole `bash .ci/run` on a clean clone of the final commit took 30.9 minutes of wall time on this 8-core machine and 189 core-minutes (11289 s of user and 66 s of system time, from /usr/bin/time around the whole run). Two runs before it, on commits that differ only in comments and documents, took 27.1 minutes with 168 and with 172 core-minutes and gave the same figures, so the CPU time varies by about a tenth with the load of the machine. The aim is about 180 core-minutes, which keeps a 2-core machine within its 120 minutes; the last run sits 5% over it, and a 2-core machine should take about 100 minutes. The 200-conversion record (stage_typ at tt_1v20_27c) ran 16.2 minutes of one core in the second run for 209 clock periods, 8 of them warm-up and one after the last, with gear integration at reltol=2e-3 (doc/notes.md, Simulation time). The other long parts are the calibration bench, about 1.9 minutes of one core a run (a whole-stage run of 33 conversions, the held phase-2 network and 2^26 conversions of the model with the logic in Verilator) at four corners and 8 samples, the four 64-conversion stage records, the thresholds staircases, the small-signal benches, the model bench and its planted fault at four corners each, and the flow bench, about 10 core-minutes with NUM_CORES=2. The subadc bench takes about 75 s of one core a mismatch sample. `make cal` on a fresh clone, its builds included, took 5.8 minutes and 5.9 core-minutes.
 
 ## Layout of the repository
 
