@@ -165,7 +165,7 @@ Every row not met and every part not built yet stands in signoff/pending with it
 
 ## Run times
 
-A whole `bash .ci/run` on a clean clone of the final commit took 30.9 minutes of wall time on this 8-core machine and 189 core-minutes (11289 s of user and 66 s of system time, from /usr/bin/time around the whole run). Two runs before it, on commits that differ only in comments and documents, took 27.1 minutes with 168 and with 172 core-minutes and gave the same figures, so the CPU time varies by about a tenth with the load of the machine. The aim is about 180 core-minutes, which keeps a 2-core machine within its 120 minutes; the last run sits 5% over it, and a 2-core machine should take about 100 minutes. The 200-conversion record (stage_typ at tt_1v20_27c) ran 16.2 minutes of one core in the second run for 209 clock periods, 8 of them warm-up and one after the last, with gear integration at reltol=2e-3 (doc/notes.md, Simulation time). The other long parts are the calibration bench, about 1.9 minutes of one core a run (a whole-stage run of 33 conversions, the held phase-2 network and 2^26 conversions of the model with the logic in Verilator) at four corners and 8 samples, the four 64-conversion stage records, the thresholds staircases, the small-signal benches, the model bench and its planted fault at four corners each, and the flow bench, about 10 core-minutes with NUM_CORES=2. The subadc bench takes about 75 s of one core a mismatch sample. `make cal` on a fresh clone, its builds included, took 5.8 minutes and 5.9 core-minutes.
+A whole `bash .ci/run` on a clean clone of 42898a4, after which only this file changed, took 30.9 minutes of wall time on this 8-core machine and 189 core-minutes (11289 s of user and 66 s of system time, from /usr/bin/time around the whole run). Two runs before it, on commits that differ only in comments and documents, took 27.1 minutes with 168 and with 172 core-minutes and gave the same figures, so the CPU time varies by about a tenth with the load of the machine. The aim is about 180 core-minutes, which keeps a 2-core machine within its 120 minutes; the last run sits 5% over it, and a 2-core machine should take about 100 minutes. The 200-conversion record (stage_typ at tt_1v20_27c) ran 16.2 minutes of one core in the second run for 209 clock periods, 8 of them warm-up and one after the last, with gear integration at reltol=2e-3 (doc/notes.md, Simulation time). The other long parts are the calibration bench, about 1.9 minutes of one core a run (a whole-stage run of 33 conversions, the held phase-2 network and 2^26 conversions of the model with the logic in Verilator) at four corners and 8 samples, the four 64-conversion stage records, the thresholds staircases, the small-signal benches, the model bench and its planted fault at four corners each, and the flow bench, about 10 core-minutes with NUM_CORES=2. The subadc bench takes about 75 s of one core a mismatch sample. `make cal` on a fresh clone, its builds included, took 5.8 minutes and 5.9 core-minutes.
 
 ## Layout of the repository
 
