@@ -14,7 +14,7 @@ Rinn inn_source vinn 25
 
 .include cells/subadc.spice
 .include cells/stage.spice
-.option method=gear reltol=2e-3
+.option method=gear reltol=2e-3 klu
 .save v(clk) v(dp) v(dm) v(p1) v(p2) v(p3) v(s) v(ph2) v(nextp) v(nextn) v(sump) v(sumn) v(code)
 
 .control

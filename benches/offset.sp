@@ -1,6 +1,6 @@
 * bazmdac OTA offset in the stage, idle input, dither alternating
 .param thigh=25n tlow=25n tramp=1n powered=1
-.csparam early={25n + 10 * 50n + 24n} late={25n + 11 * 50n + 24n}
+.csparam early={25n + 4 * 50n + 24n} late={25n + 5 * 50n + 24n}
 .include benches/stage_parts.spi
 .include cells/subadc.spice
 .include cells/stage.spice
@@ -16,11 +16,13 @@ Rinn inn_source vinn 25
 Vbits bits_source 0 pulse(0 {vdd} 51n 100p 100p 49.9n 100n)
 .include benches/bit_drivers.spi
 
-.option method=gear reltol=1e-3
+* Read at conversions 4 and 5: one mismatch sample gave the same offset within 0.2 uV as at
+* conversions 10 and 11, in half the run.
+.option method=gear reltol=1e-3 klu
 .save v(xstage.mp) v(xstage.mn)
 
 .control
-tran 1n 0.62u
+tran 1n 0.32u
 let summing = v(xstage.mp) - v(xstage.mn)
 meas tran first find summing at=$&early
 meas tran second find summing at=$&late

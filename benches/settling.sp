@@ -28,7 +28,7 @@ Vbits bits_source 0 pwl(0 0 100p 0 {period} 0 {period + 100p} {vdd} {2 * period}
 + {2 * period + 100p} {vdd} {3 * period} {vdd} {3 * period + 100p} 0 {4 * period} 0) td={edge - period} r=0
 .include benches/bit_drivers.spi
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 .save v(outp) v(outn) v(nextp) v(nextn) v(sump) v(sumn) v(ph2) v(vinp) v(vdd) v(xstage.ginp) v(xstage.cxbp)
 + v(xstage.gcm) v(vcm) v(xstage.xboostp.top) v(xstage.xboostp.bot) v(xstage.xboostp.ctl) v(xstage.xboostp.mid)
 

@@ -15,8 +15,10 @@ Rinn inn_source vinn 25
 .include cells/subadc.spice
 .include cells/stage.spice
 * reltol 2e-3 moved no held residue by more than 0.03 mV against 1e-3 (8 conversions at three
-* corners) and saves a fifth of the CPU time.
-.option method=gear reltol=2e-3
+* corners) and saves a fifth of the CPU time. KLU leaves the residues within 1 uV and saves about
+* 8%. The d_cosim link makes ngspice lower trtol from 7 to 1; raising it again (set xtrtol=2 to 7)
+* moved the next stage's held sample by 0.03 to 0.3 mV, so it stays at 1.
+.option method=gear reltol=2e-3 klu
 .save v(clk) v(dp) v(dm) v(p1) v(p2) v(p3) v(s) v(ph2) v(nextp) v(nextn) v(sump) v(sumn) i(vdd) i(vrefp) i(vrefn) i(vcm)
 
 .control
