@@ -316,11 +316,6 @@ def simulate(folder, name, deck):
     return text
 
 
-def side_mean(log, tag):
-    positive, negative = waves.tagged(log, tag, 2)
-    return (positive + negative) / 2, positive, negative
-
-
 def extract(folder, noise=True):
     """Runs the block benches at the corner into folder and writes folder/model_parameters.txt.
 
@@ -335,12 +330,9 @@ def extract(folder, noise=True):
 
     # CAPACITORS
     log = simulate(folder, "model_capacitors", "capacitors.sp")
-    sides = {}
-    for deck_group, group in (("cx", "cx"), ("cf", "cf"), ("dacp", "cdp"), ("dacm", "cdm"),
-                              ("dith1", "cp1"), ("dith2", "cp2"), ("dith3", "cp3")):
-        sides[group] = side_mean(log, f"capacitors-{deck_group}")
-    values = {group: sides[group][0] for group in capacitors.GROUPS}
-    ratios = capacitors.ratios({g: sides[g][1] for g in sides}, {g: sides[g][2] for g in sides})
+    positive, negative = capacitors.read(log)
+    values = {group: (positive[group] + negative[group]) / 2 for group in capacitors.GROUPS}
+    ratios = capacitors.ratios(positive, negative)
     delta = ratios["delta_pct"] / 100
 
     # WHOLE STAGE

@@ -1,21 +1,18 @@
 #!/usr/bin/env python3
-"""Capacitor ratios of the array from the capacitances the capacitor deck printed."""
+"""Capacitor ratios of the array from the charges the capacitor deck printed."""
 import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from bazmdac import capacitors, waves  # noqa: E402
+from bazmdac import capacitors  # noqa: E402
 
 UNIT = 60e-15
 
 
 def main():
     log = (pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log").read_text()
-    positive, negative = {}, {}
-    for deck_group, group in (("cx", "cx"), ("cf", "cf"), ("dacp", "cdp"), ("dacm", "cdm"), ("dith1", "cp1"), ("dith2", "cp2"), ("dith3", "cp3")):
-        positive[group], negative[group] = waves.tagged(log, f"capacitors-{deck_group}", 2)
-
+    positive, negative = capacitors.read(log)
     result = capacitors.ratios(positive, negative)
     for name, value in result.items():
         print(f"{name} = {value:.5f}")
