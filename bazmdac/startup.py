@@ -54,26 +54,36 @@ def measure(record, supply, design_tail, start):
     """Start-up times of the tail, the output source and the output common mode, in seconds.
 
     record holds time, v(clk), v(outp), v(outn), v(xstage.vcmo), tail and output_source. Every figure is
-    taken 1 ns before each fall of CLK, at the end of phase 2. No time is taken unless the last
-    output common mode is within COMMON_BAND of VCMO at the same instant and the last tail current
-    within CURRENT_BAND of design_tail. Returns the three times and the final values.
+    taken 1 ns before each fall of CLK, at the end of phase 2. No time is taken unless the output common
+    mode at the end of the last phase 1 (1 ns before the last CLK rise), where the common-mode loop holds
+    the shorted outputs, is within COMMON_BAND of VCMO, and the last tail current within CURRENT_BAND of
+    design_tail. Returns the three times and the final values, the phase-2 common mode among them.
     """
     time = record["time"]
     ends = waves.edges(time, record["v(clk)"], supply / 2, rising=False) - 1e-9
     ends = ends[ends > time[0]]
     if ends.size < HOLD + 2:
         raise StartupError(f"{ends.size} clock falls in the record")
+    resets = waves.edges(time, record["v(clk)"], supply / 2, rising=True) - 1e-9
+    resets = resets[resets > ends[-2]]
+    if resets.size == 0:
+        raise StartupError("no clock rise after the last phase 2 but one")
     tail = waves.sample(time, record["tail"], ends)
     source = waves.sample(time, record["output_source"], ends)
     common = (waves.sample(time, record["v(outp)"], ends) + waves.sample(time, record["v(outn)"], ends)) / 2
     vcmo = waves.sample(time, record["v(xstage.vcmo)"], ends)
-    final = {"common": common[-1], "vcmo": vcmo[-1], "tail": tail[-1], "output_source": source[-1]}
+    landing = resets[-1:]
+    reset_common = float((waves.sample(time, record["v(outp)"], landing)
+                          + waves.sample(time, record["v(outn)"], landing))[0] / 2)
+    reset_vcmo = float(waves.sample(time, record["v(xstage.vcmo)"], landing)[0])
+    final = {"common": common[-1], "vcmo": vcmo[-1], "tail": tail[-1], "output_source": source[-1],
+             "reset_common": reset_common, "reset_vcmo": reset_vcmo}
 
     if not design_tail > 0:
         raise ValueError("design tail current must be positive")
-    if not abs(common[-1] - vcmo[-1]) <= COMMON_BAND:
-        raise StartupError(f"output common mode ends at {common[-1]:.4f} V, "
-                           f"{1e3 * (common[-1] - vcmo[-1]):+.1f} mV from VCMO ({vcmo[-1]:.4f} V)")
+    if not abs(reset_common - reset_vcmo) <= COMMON_BAND:
+        raise StartupError(f"output common mode ends phase 1 at {reset_common:.4f} V, "
+                           f"{1e3 * (reset_common - reset_vcmo):+.1f} mV from VCMO ({reset_vcmo:.4f} V)")
     if not abs(tail[-1] - design_tail) <= CURRENT_BAND * design_tail:
         raise StartupError(f"tail ends at {tail[-1] * 1e6:.1f} uA, "
                            f"{100 * (tail[-1] / design_tail - 1):+.2f}% from its design {design_tail * 1e6:.1f} uA")

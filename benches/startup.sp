@@ -4,7 +4,7 @@
 .include benches/idle_inputs.spi
 .include cells/subadc.spice
 .include cells/stage.spice
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 .save v(clk) v(outp) v(outn) v(xstage.vcmo) @n.xstage.xota.xmtail.nsg13_lv_pmos[ids] @n.xstage.xota.xmsrcp.nsg13_lv_pmos[ids]
 + @n.xota_design.xmtail.nsg13_lv_pmos[ids] v(outp_design) v(outn_design) v(vcmo_design)
 

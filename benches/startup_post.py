@@ -21,7 +21,8 @@ def main():
     print(f"# tail {times['tail'] * 1e9:.0f} ns, output source {times['output_source'] * 1e9:.0f} ns, "
           f"output common mode {times['common'] * 1e9:.0f} ns")
     print(f"# final: tail {final['tail'] * 1e6:.1f} uA against {design_tail * 1e6:.1f} uA of design, "
-          f"output common mode {final['common']:.4f} V against VCMO {final['vcmo']:.4f} V")
+          f"output common mode {final['reset_common']:.4f} V at the end of phase 1 and {final['common']:.4f} V "
+          f"at the end of phase 2, against VCMO {final['vcmo']:.4f} V")
 
 
 if __name__ == "__main__":

@@ -106,3 +106,20 @@ def test_start_just_inside_the_limit_is_measured():
     late["v(outp)"], late["v(outn)"] = common + 0.05, common - 0.05
     times, _ = startup.measure(late, SUPPLY, DESIGN_TAIL, RAMP_END)
     assert times["common"] == pytest.approx(998.75e-9, abs=1e-12)
+
+
+def test_landing_is_judged_in_phase_1():
+    # the switched-capacitor feedback leaves phase 2 up to 11 mV under VCMO, while the loop holds the
+    # shorted outputs at VCMO in phase 1; the landing is judged there, the time on the phase-2 samples
+    shifted = record(common_final=VCMO)
+    phase2 = shifted["v(clk)"] > SUPPLY / 2
+    for name in ("v(outp)", "v(outn)"):
+        shifted[name] = shifted[name] - 0.011 * phase2
+    times, final = startup.measure(shifted, SUPPLY, DESIGN_TAIL, RAMP_END)
+    assert final["reset_common"] == pytest.approx(VCMO, abs=1e-6)
+    assert final["common"] == pytest.approx(VCMO - 0.011, abs=1e-6)
+    wrong = record(common_final=VCMO)
+    for name in ("v(outp)", "v(outn)"):
+        wrong[name] = wrong[name] - 0.012 * ~phase2
+    with pytest.raises(startup.StartupError):
+        startup.measure(wrong, SUPPLY, DESIGN_TAIL, RAMP_END)
