@@ -10,11 +10,17 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 .PHONY: typ corners mc crossings test rtl model layout pex picture cal datasheet
 
 # LOGIC FOR D_COSIM
-rtl: build/rtl/dither build/rtl/reset_bench
+rtl: build/rtl/dither build/rtl/thresholds build/rtl/reset_bench
 
 build/rtl/dither: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
+
+# One Icarus instance runs in an ngspice process, so the thresholds bench has the LFSR and the
+# search in one module.
+build/rtl/thresholds: rtl/thresholds_cosim.sv rtl/threshold_search.sv rtl/dither_lfsr.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
 
 # Icarus warns that it makes some always_comb blocks sensitive to whole vectors; that is harmless here.
 # make cal prints the partial sums every 4 conversions.

@@ -1,4 +1,4 @@
-"""Sub-ADC thresholds and decision timing from a whole-stage staircase record."""
+"""Sub-ADC thresholds and decision timing from a whole-stage record."""
 import numpy as np
 
 from bazmdac import waves
@@ -8,12 +8,11 @@ class ThresholdError(ValueError):
     """A record from which a threshold or a decision time cannot be read."""
 
 
-def threshold(inputs, decisions, side, nominal):
-    """Input at which the decision turns to side (+1 upper, -1 lower), in volts.
+def bracket(inputs, decisions, side):
+    """Largest input magnitude of the side's sign not decided as side, and smallest decided as side.
 
-    Only inputs of the side's sign count. The threshold lies halfway between the largest input
-    magnitude that was not decided as side and the smallest that was. Where those two overlap the
-    decisions are not monotonic, and the one of them farther from nominal is taken.
+    side is +1 (upper) or -1 (lower). Fails when the decisions never turn on that side, which is
+    what a search gives for a threshold outside its window.
     """
     if side not in (1, -1):
         raise ThresholdError("side must be +1 or -1")
@@ -30,8 +29,17 @@ def threshold(inputs, decisions, side, nominal):
     short = magnitude[mine & (decisions != side)]
     if reached.size == 0 or short.size == 0:
         raise ThresholdError(f"the {'upper' if side > 0 else 'lower'} threshold is never crossed")
+    return float(short.max()), float(reached.min())
 
-    below, above = short.max(), reached.min()
+
+def threshold(inputs, decisions, side, nominal):
+    """Input at which the decision turns to side (+1 upper, -1 lower), in volts.
+
+    Only inputs of the side's sign count. The threshold lies halfway between the largest input
+    magnitude that was not decided as side and the smallest that was. Where those two overlap the
+    decisions are not monotonic, and the one of them farther from nominal is taken.
+    """
+    below, above = bracket(inputs, decisions, side)
     if below < above:
         return float(side * (below + above) / 2)
     ends = side * np.array([below, above])

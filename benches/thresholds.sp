@@ -1,28 +1,41 @@
-* bazmdac sub-ADC thresholds in the stage, staircase across both thresholds
-.param thigh=25n tlow=25n tramp=1n powered=1 treset=100n
-.csparam tstop=2302n
+* bazmdac sub-ADC thresholds in the stage, bisection of both thresholds
+.param thigh=25n tlow=25n tramp=1n powered=1 treset=60n
+.csparam tstop=1102n
 .include benches/stage_parts.spi
-.include benches/dither_logic.spi
 
-* STAIRCASE INPUT
-* After four idle conversions, 6 mV steps from 90 to 210 mV of differential input, each step
-* followed by its negative, so every threshold is crossed with the previous decision on the other
-* side. Each value is applied 1 ns after CLK falls and held through its sampling edge.
-Vstair stair 0 pwl(0 0 201n 0 201.1n 0.09 251n 0.09 251.1n -0.09 301n -0.09
-+ 301.1n 0.096 351n 0.096 351.1n -0.096 401n -0.096 401.1n 0.102 451n 0.102
-+ 451.1n -0.102 501n -0.102 501.1n 0.108 551n 0.108 551.1n -0.108 601n -0.108
-+ 601.1n 0.114 651n 0.114 651.1n -0.114 701n -0.114 701.1n 0.12 751n 0.12
-+ 751.1n -0.12 801n -0.12 801.1n 0.126 851n 0.126 851.1n -0.126 901n -0.126
-+ 901.1n 0.132 951n 0.132 951.1n -0.132 1001n -0.132 1001.1n 0.138 1051n 0.138
-+ 1051.1n -0.138 1101n -0.138 1101.1n 0.144 1151n 0.144 1151.1n -0.144 1201n -0.144
-+ 1201.1n 0.15 1251n 0.15 1251.1n -0.15 1301n -0.15 1301.1n 0.156 1351n 0.156
-+ 1351.1n -0.156 1401n -0.156 1401.1n 0.162 1451n 0.162 1451.1n -0.162 1501n -0.162
-+ 1501.1n 0.168 1551n 0.168 1551.1n -0.168 1601n -0.168 1601.1n 0.174 1651n 0.174
-+ 1651.1n -0.174 1701n -0.174 1701.1n 0.18 1751n 0.18 1751.1n -0.18 1801n -0.18
-+ 1801.1n 0.186 1851n 0.186 1851.1n -0.186 1901n -0.186 1901.1n 0.192 1951n 0.192
-+ 1951.1n -0.192 2001n -0.192 2001.1n 0.198 2051n 0.198 2051.1n -0.198 2101n -0.198
-+ 2101.1n 0.204 2151n 0.204 2151.1n -0.204 2201n -0.204 2201.1n 0.21 2251n 0.21
-+ 2251.1n -0.21)
+* BENCH LOGIC
+* The dither LFSR and the threshold search run in one Icarus instance, because ngspice holds only
+* one. Clock and reset cross with one threshold each, as in the dither logic of the stage benches,
+* and so do the decisions. The bits are inverted at the bridge and again by real inverters.
+Vreset rst_source 0 pwl(0 0 {treset} 0 {treset + 100p} {vdd})
+Arx [clk rst_source dp dm] [clk_digital rst_digital dp_digital dm_digital] logic_in
+.model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
+Alogic [clk_digital rst_digital dp_digital dm_digital]
++ [~bits_p1 ~bits_p2 ~bits_p3 ~bits_s code13 code12 code11 code10 code9 code8 code7 code6 code5 code4
++ code3 code2 code1 code0] thresholds_logic
+.model thresholds_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/thresholds"]
+Atx [bits_p1 bits_p2 bits_p3 bits_s] [p1b p2b p3b sb] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+XNP1 p1 p1b 0 0 sg13_lv_nmos w=0.5u l=0.13u
+XPP1 p1 p1b vlogic vlogic sg13_lv_pmos w=1u l=0.13u
+XNP2 p2 p2b 0 0 sg13_lv_nmos w=0.5u l=0.13u
+XPP2 p2 p2b vlogic vlogic sg13_lv_pmos w=1u l=0.13u
+XNP3 p3 p3b 0 0 sg13_lv_nmos w=0.5u l=0.13u
+XPP3 p3 p3b vlogic vlogic sg13_lv_pmos w=1u l=0.13u
+XNS s sb 0 0 sg13_lv_nmos w=0.5u l=0.13u
+XPS s sb vlogic vlogic sg13_lv_pmos w=1u l=0.13u
+
+* SEARCH INPUT
+* The search bisects each threshold in turn, upper and lower conversions alternating, so every
+* comparator meets its threshold after a decision on the other side. It registers dp and dm on
+* the CLK fall that ends a conversion and sets the next input 1 ns later (d_cosim's output delay),
+* which holds through its sampling edge. The input is the 14-bit code times 62.5 uV.
+Acx [code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0]
++ [level13 level12 level11 level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0] search_out
+.model search_out dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p
+Bstair stair 0 v = 62.5u * (v(level0) + 2 * v(level1) + 4 * v(level2) + 8 * v(level3) + 16 * v(level4)
++ + 32 * v(level5) + 64 * v(level6) + 128 * v(level7) + 256 * v(level8) + 512 * v(level9)
++ + 1024 * v(level10) + 2048 * v(level11) + 4096 * v(level12) - 8192 * v(level13))
 Vincm incm 0 0.6
 Einp inp_source incm stair 0 0.5
 Einn inn_source incm stair 0 -0.5
@@ -32,14 +45,14 @@ Rinn inn_source vinn 25
 .include cells/subadc.spice
 .include cells/stage.spice
 .option method=gear reltol=1e-3
-.save v(clk) v(vinp) v(vinn) v(dp) v(dm) v(xstage.phic) v(xstage.phi2)
+.save v(clk) v(stair) v(vinp) v(vinn) v(dp) v(dm) v(xstage.phic) v(xstage.phi2)
 + v(xstage.xsubadc.upper_below) v(xstage.xsubadc.lower_above)
 
 .control
 tran 2n $&tstop
 set wr_singlescale
 set wr_vecnames
-wrdata thresholds.txt v(clk) v(vinp) v(vinn) v(dp) v(dm) v(xstage.phic) v(xstage.phi2)
+wrdata thresholds.txt v(clk) v(stair) v(vinp) v(vinn) v(dp) v(dm) v(xstage.phic) v(xstage.phi2)
 + v(xstage.xsubadc.upper_below) v(xstage.xsubadc.lower_above)
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sub-ADC thresholds as the stage sees them, and the slowest decision against phi2, from the staircase record."""
+"""Sub-ADC thresholds as the stage sees them, and the slowest decision against phi2, from the search record."""
 import argparse
 import os
 import pathlib
@@ -12,7 +12,8 @@ from bazmdac import thresholds, waves  # noqa: E402
 
 VREF = 0.6
 LOGIC = 0.8
-NAMES = ["v(clk)", "v(vinp)", "v(vinn)", "v(dp)", "v(dm)", "v(xstage.phic)", "v(xstage.phi2)",
+BRACKET = 0.5e-3
+NAMES = ["v(clk)", "v(stair)", "v(vinp)", "v(vinn)", "v(dp)", "v(dm)", "v(xstage.phic)", "v(xstage.phi2)",
          "v(xstage.xsubadc.upper_below)", "v(xstage.xsubadc.lower_above)"]
 
 
@@ -20,7 +21,8 @@ def conversions(record, count, warmup, supply):
     """Input at the sampling edge, decision, and decision margin to phi2 of each conversion.
 
     Conversion n samples at CLK rise R_n and holds its decisions until CLK falls at F_n; they are
-    read 1 ns before F_n. A decision is done when one output of each comparator is at a logic
+    read 1 ns before F_n. Its input source must hold one value from 2 ns after the CLK fall before
+    R_n to 0.5 ns after F_n. A decision is done when one output of each comparator is at a logic
     level, 80% of the supply; the margin runs from then to phi2's rise.
     """
     time = record["time"]
@@ -28,10 +30,18 @@ def conversions(record, count, warmup, supply):
     rises = waves.edges(time, record["v(clk)"], half, rising=True)[warmup:warmup + count]
     if len(rises) < count:
         raise waves.WaveError(f"{len(rises)} clock rises after the warm-up, {count} needed")
-    falls = waves.edges(time, record["v(clk)"], half, rising=False)
-    falls = np.array([falls[falls > r][0] if np.any(falls > r) else np.nan for r in rises])
+    all_falls = waves.edges(time, record["v(clk)"], half, rising=False)
+    falls = np.array([all_falls[all_falls > r][0] if np.any(all_falls > r) else np.nan for r in rises])
     if np.any(np.isnan(falls)):
         raise waves.WaveError("the record ends before the last conversion's phase 2")
+    before = np.array([all_falls[all_falls < r][-1] if np.any(all_falls < r) else np.nan for r in rises])
+    if np.any(np.isnan(before)) or time[-1] < falls[-1] + 0.5e-9:
+        raise waves.WaveError("the record does not hold the first input's set-up or the last one's hold")
+
+    for start, stop in zip(before + 2e-9, falls + 0.5e-9):
+        held = record["v(stair)"][(time >= start) & (time <= stop)]
+        if np.ptp(held) > 1e-6:
+            raise thresholds.ThresholdError(f"the input moves between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
 
     inputs = waves.sample(time, record["v(vinp)"] - record["v(vinn)"], rises)
     dp = waves.sample(time, record["v(dp)"], falls - 1e-9) > half
@@ -52,6 +62,26 @@ def conversions(record, count, warmup, supply):
     return inputs, decisions, np.array(clocked), np.array(margins)
 
 
+def search(inputs, decisions):
+    """Both thresholds and the brackets left around them, from alternating upper and lower conversions.
+
+    Fails when the conversions do not alternate, starting with the upper one, or a bracket is wider
+    than BRACKET.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    if inputs.size < 2 or np.any(inputs[0::2] <= 0) or np.any(inputs[1::2] >= 0):
+        raise thresholds.ThresholdError("the search conversions do not alternate upper and lower")
+    result = {}
+    for name, side in (("upper", 1), ("lower", -1)):
+        below, above = thresholds.bracket(inputs, decisions, side)
+        if abs(above - below) > BRACKET:
+            raise thresholds.ThresholdError(f"the {name} search left {1e3 * (above - below):.3f} mV "
+                                            f"between {1e3 * below:.3f} and {1e3 * above:.3f} mV")
+        result[name] = thresholds.threshold(inputs, decisions, side, side * VREF / 4)
+        result[name + "_bracket"] = above - below
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--conversions", type=int, required=True)
@@ -64,16 +94,16 @@ def main():
     record = waves.read(folder / args.record, NAMES)
     inputs, decisions, clocked, margins = conversions(record, args.conversions, args.warmup, supply)
 
-    upper = thresholds.threshold(inputs, decisions, 1, VREF / 4)
-    lower = thresholds.threshold(inputs, decisions, -1, -VREF / 4)
+    found = search(inputs, decisions)
     slowest = int(np.argmin(margins))
+    nearest = inputs[slowest] - (found["upper"] if inputs[slowest] > 0 else found["lower"])
 
-    print(f"upper_error_mv = {1000 * (upper - VREF / 4):.2f}")
-    print(f"lower_error_mv = {1000 * (lower + VREF / 4):.2f}")
+    print(f"upper_error_mv = {1000 * (found['upper'] - VREF / 4):.2f}")
+    print(f"lower_error_mv = {1000 * (found['lower'] + VREF / 4):.2f}")
     print(f"decision_margin_ps = {1e12 * margins[slowest]:.1f}")
-    print(f"# slowest decision {1e12 * clocked[slowest]:.0f} ps after phic, at {1000 * inputs[slowest]:.1f} mV "
-          f"(conversion {slowest}); decisions +1 {int((decisions > 0).sum())}, -1 {int((decisions < 0).sum())}, "
-          f"0 {int((decisions == 0).sum())}")
+    print(f"# brackets {1e3 * found['upper_bracket']:.3f} mV (upper) and {1e3 * found['lower_bracket']:.3f} mV (lower) "
+          f"after {len(inputs) // 2} conversions each; slowest decision {1e12 * clocked[slowest]:.0f} ps after phic, "
+          f"{1000 * nearest:+.3f} mV from its threshold (conversion {slowest})")
 
 
 if __name__ == "__main__":

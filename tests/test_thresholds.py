@@ -1,12 +1,17 @@
 import importlib.util
+import os
 import pathlib
+import shutil
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
 from bazmdac import thresholds
 
-BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
 STEPS = np.round(0.150 + 0.006 * np.arange(-10, 11), 3)
 
 
@@ -93,10 +98,78 @@ def test_comparator_that_never_decides_fails():
         thresholds.decision_done(time, [(ramp(time, 1.3e-9), low), (low, low)], 0.96, 1e-9, 3e-9)
 
 
+# SEARCH
+CENTRE, SPAN, CONVERSIONS, LSB = 2400, 1024, 10, 62.5e-6
+
+
+def bisection(upper, lower, steps=CONVERSIONS):
+    """Inputs and decisions of the search logic for a comparator pair with the given thresholds."""
+    brackets = {1: [CENTRE - SPAN, CENTRE + SPAN], -1: [CENTRE - SPAN, CENTRE + SPAN]}
+    inputs, decisions = [], []
+    for _ in range(steps):
+        for side in (1, -1):
+            low, high = brackets[side]
+            middle = (low + high) // 2
+            value = side * middle * LSB
+            q = 1 if value > upper else -1 if value < lower else 0
+            brackets[side] = [low, middle] if q == side else [middle, high]
+            inputs.append(value)
+            decisions.append(q)
+    return np.array(inputs), np.array(decisions)
+
+
+def test_search_logic_follows_its_decisions(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    binary = tmp_path / "bench"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl/threshold_search.sv"),
+                    str(ROOT / "tests/cases/search_bench.sv")], check=True, capture_output=True)
+    printed = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
+    codes = [int(line) for line in printed.splitlines() if line.lstrip("-").isdigit()]
+    # two warm-up conversions at zero, then the search; the bench's comparators turn at +161.3 and -138.8 mV
+    inputs, _ = bisection(0.1613, -0.1388)
+    assert codes[:2] == [0, 0]
+    assert codes[2:] == [round(value / LSB) for value in inputs]
+
+
+@pytest.mark.parametrize("upper, lower", [(0.1613, -0.1388), (0.1388, -0.1613)])
+def test_search_brackets_known_thresholds(upper, lower):
+    post = post_script()
+    found = post.search(*bisection(upper, lower))
+    assert found["upper"] == pytest.approx(upper, abs=LSB)
+    assert found["lower"] == pytest.approx(lower, abs=LSB)
+    assert found["upper_bracket"] == pytest.approx(2 * LSB)
+    assert found["lower_bracket"] == pytest.approx(2 * LSB)
+
+
+@pytest.mark.parametrize("upper, lower", [(0.230, -0.15), (0.07, -0.15), (0.15, -0.230), (0.15, -0.07)])
+def test_search_that_never_turns_fails(upper, lower):
+    post = post_script()
+    with pytest.raises(thresholds.ThresholdError):
+        post.search(*bisection(upper, lower))
+
+
+def test_short_search_leaves_too_wide_a_bracket():
+    post = post_script()
+    with pytest.raises(thresholds.ThresholdError):
+        post.search(*bisection(0.1613, -0.1388, steps=6))
+
+
+def test_search_out_of_turn_fails():
+    post = post_script()
+    inputs, decisions = bisection(0.1613, -0.1388)
+    with pytest.raises(thresholds.ThresholdError):
+        post.search(inputs[1:], decisions[1:])
+
+
 # WHOLE RECORD
-def record(upper, lower, decide=0.6e-9, wait=0.9e-9, warmup=2, supply=1.2):
-    """A staircase record: CLK rises at 25 ns and every 50 ns, phic 0.5 ns after it, phi2 wait later."""
-    inputs, decisions = staircase(upper, lower)
+def record(upper, lower, decide=0.6e-9, wait=0.9e-9, warmup=2, supply=1.2, late=None):
+    """A search record: CLK rises at 25 ns and every 50 ns, phic 0.5 ns after it, phi2 wait later.
+
+    Each input is applied 1 ns after the CLK fall before its conversion, or 1 ns after the CLK
+    rise for the conversion numbered late.
+    """
+    inputs, decisions = bisection(upper, lower)
     inputs = np.concatenate([np.zeros(warmup), inputs])
     decisions = np.concatenate([np.zeros(warmup, dtype=int), decisions])
     time = np.arange(0, 25e-9 + 50e-9 * (len(inputs) + 1), 10e-12)
@@ -109,7 +182,8 @@ def record(upper, lower, decide=0.6e-9, wait=0.9e-9, warmup=2, supply=1.2):
         data[name] = np.zeros_like(time)
     for n, (value, q) in enumerate(zip(inputs, decisions)):
         rise = 25e-9 + 50e-9 * n
-        vd[(time >= rise - 49e-9) & (time < rise + 1e-9)] = value
+        applied = rise + 1e-9 if n == late else rise - 24e-9
+        vd[time >= applied] = value
         hold = (time >= rise) & (time < rise + 26e-9)
         fire = rise + 0.5e-9
         data["v(xstage.phic)"] += np.where(hold, ramp(time, fire, supply), 0)
@@ -118,6 +192,7 @@ def record(upper, lower, decide=0.6e-9, wait=0.9e-9, warmup=2, supply=1.2):
         lower_out = "v(dm)" if q < 0 else "v(xstage.xsubadc.lower_above)"
         data[upper_out] += np.where(hold, ramp(time, fire + decide, supply), 0)
         data[lower_out] += np.where(hold, ramp(time, fire + decide / 2, supply), 0)
+    data["v(stair)"] = vd
     data["v(vinp)"] = 0.6 + vd / 2
     data["v(vinn)"] = 0.6 - vd / 2
     return data
@@ -125,9 +200,10 @@ def record(upper, lower, decide=0.6e-9, wait=0.9e-9, warmup=2, supply=1.2):
 
 def test_record_gives_thresholds_and_margin():
     post = post_script()
-    inputs, decisions, clocked, margins = post.conversions(record(0.163, -0.131), 42, 2, 1.2)
-    assert thresholds.threshold(inputs, decisions, 1, 0.15) == pytest.approx(0.165)
-    assert thresholds.threshold(inputs, decisions, -1, -0.15) == pytest.approx(-0.129)
+    inputs, decisions, clocked, margins = post.conversions(record(0.1613, -0.1388), 20, 2, 1.2)
+    found = post.search(inputs, decisions)
+    assert found["upper"] == pytest.approx(0.1613, abs=LSB)
+    assert found["lower"] == pytest.approx(-0.1388, abs=LSB)
     # phic and phi2 are read at half the supply, 25 ps into their edges, the outputs at 80%, 40 ps in
     assert clocked.max() == pytest.approx(0.6e-9 + 15e-12, abs=5e-12)
     assert margins.min() == pytest.approx(0.3e-9 - 15e-12, abs=5e-12)
@@ -135,11 +211,56 @@ def test_record_gives_thresholds_and_margin():
 
 def test_decision_after_phi2_gives_negative_margin():
     post = post_script()
-    _, _, _, margins = post.conversions(record(0.15, -0.15, decide=1.2e-9), 42, 2, 1.2)
+    _, _, _, margins = post.conversions(record(0.15, -0.15, decide=1.2e-9), 20, 2, 1.2)
     assert margins.min() == pytest.approx(-0.3e-9 - 15e-12, abs=5e-12)
+
+
+def test_input_applied_after_its_clock_rise_fails():
+    post = post_script()
+    with pytest.raises(thresholds.ThresholdError):
+        post.conversions(record(0.1613, -0.1388, late=7), 20, 2, 1.2)
 
 
 def test_record_short_of_conversions_fails():
     post = post_script()
     with pytest.raises(ValueError):
-        post.conversions(record(0.15, -0.15), 50, 2, 1.2)
+        post.conversions(record(0.15, -0.15), 24, 2, 1.2)
+
+
+def write_record(path, data):
+    names = ["time"] + post_script().NAMES
+    rows = np.column_stack([data[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return lines
+
+
+def run_post(folder):
+    return subprocess.run([sys.executable, str(BENCHES / "thresholds_post.py"), "--conversions", "20", "--warmup", "2"],
+                          cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2"})
+
+
+def test_post_prints_the_figures(tmp_path):
+    write_record(tmp_path / "thresholds.txt", record(0.1613, -0.1388))
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line and not line.startswith("#"))
+    assert float(figures["upper_error_mv"]) == pytest.approx(11.3, abs=0.07)
+    assert float(figures["lower_error_mv"]) == pytest.approx(11.2, abs=0.07)
+    assert float(figures["decision_margin_ps"]) == pytest.approx(285, abs=6)
+
+
+@pytest.mark.parametrize("change", ["garbled line", "missing column", "no record"])
+def test_post_on_a_garbled_record_fails(tmp_path, change):
+    lines = write_record(tmp_path / "thresholds.txt", record(0.1613, -0.1388))
+    if change == "garbled line":
+        lines[500] = lines[500].replace("e", "x", 1)
+    elif change == "missing column":
+        lines = [" ".join(line.split()[:-1]) for line in lines]
+    else:
+        lines = []
+    (tmp_path / "thresholds.txt").write_text("\n".join(lines) + "\n")
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "thresholds bench failed" in done.stderr
