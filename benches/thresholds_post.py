@@ -13,6 +13,7 @@ from bazmdac import thresholds, waves  # noqa: E402
 VREF = 0.6
 LOGIC = 0.8
 BRACKET = 0.5e-3
+OVERDRIVE = 0.5e-3
 NAMES = ["v(clk)", "v(stair)", "v(vinp)", "v(vinn)", "v(dp)", "v(dm)", "v(xstage.phic)", "v(xstage.phi2)",
          "v(xstage.xsubadc.upper_below)", "v(xstage.xsubadc.lower_above)"]
 
@@ -82,6 +83,20 @@ def search(inputs, decisions):
     return result
 
 
+def slowest(inputs, margins, found):
+    """Index of the smallest decision margin among conversions at least OVERDRIVE from their threshold.
+
+    Closer to a threshold the latch's regeneration sets the decision time, which grows without
+    bound as the search closes in.
+    """
+    inputs, margins = np.asarray(inputs, dtype=float), np.asarray(margins, dtype=float)
+    distance = np.abs(inputs - np.where(inputs > 0, found["upper"], found["lower"]))
+    timed = np.flatnonzero(distance >= OVERDRIVE)
+    if timed.size == 0:
+        raise thresholds.ThresholdError(f"no conversion {1e3 * OVERDRIVE:.1f} mV or more from its threshold")
+    return int(timed[np.argmin(margins[timed])])
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--conversions", type=int, required=True)
@@ -95,15 +110,18 @@ def main():
     inputs, decisions, clocked, margins = conversions(record, args.conversions, args.warmup, supply)
 
     found = search(inputs, decisions)
-    slowest = int(np.argmin(margins))
-    nearest = inputs[slowest] - (found["upper"] if inputs[slowest] > 0 else found["lower"])
+    distance = inputs - np.where(inputs > 0, found["upper"], found["lower"])
+    timed = slowest(inputs, margins, found)
+    last = int(np.argmin(margins))
 
     print(f"upper_error_mv = {1000 * (found['upper'] - VREF / 4):.2f}")
     print(f"lower_error_mv = {1000 * (found['lower'] + VREF / 4):.2f}")
-    print(f"decision_margin_ps = {1e12 * margins[slowest]:.1f}")
+    print(f"decision_margin_ps = {1e12 * margins[timed]:.1f}")
     print(f"# brackets {1e3 * found['upper_bracket']:.3f} mV (upper) and {1e3 * found['lower_bracket']:.3f} mV (lower) "
-          f"after {len(inputs) // 2} conversions each; slowest decision {1e12 * clocked[slowest]:.0f} ps after phic, "
-          f"{1000 * nearest:+.3f} mV from its threshold (conversion {slowest})")
+          f"after {len(inputs) // 2} conversions each")
+    print(f"# slowest decision {1e3 * OVERDRIVE:.1f} mV or more from its threshold: {1e12 * clocked[timed]:.0f} ps after phic, "
+          f"{1000 * distance[timed]:+.3f} mV (conversion {timed}); slowest of all: {1e12 * clocked[last]:.0f} ps after phic, "
+          f"margin {1e12 * margins[last]:.1f} ps, {1000 * distance[last]:+.3f} mV (conversion {last})")
 
 
 if __name__ == "__main__":

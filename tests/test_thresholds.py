@@ -162,6 +162,17 @@ def test_search_out_of_turn_fails():
         post.search(inputs[1:], decisions[1:])
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_margin_skips_conversions_within_the_overdrive(order):
+    post = post_script()
+    found = {"upper": 0.1513, "lower": -0.1487}
+    inputs = np.array([0.1515, -0.1480, 0.1580, -0.1400])[::order]
+    margins = np.array([-100e-12, 90e-12, 200e-12, 250e-12])[::order]
+    assert inputs[post.slowest(inputs, margins, found)] == pytest.approx(-0.1480)
+    with pytest.raises(thresholds.ThresholdError):
+        post.slowest(np.array([0.1515, -0.1490]), np.array([-100e-12, -50e-12]), found)
+
+
 # WHOLE RECORD
 def record(upper, lower, decide=0.6e-9, wait=0.9e-9, warmup=2, supply=1.2, late=None):
     """A search record: CLK rises at 25 ns and every 50 ns, phic 0.5 ns after it, phi2 wait later.
