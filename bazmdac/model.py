@@ -25,7 +25,7 @@ OPTIONAL = ("hold_gain",)
 # INPUT SCHEDULE
 # Bits are (p1, p2, p3, s) as logic levels. The idle bits are those of the small-signal network.
 IDLE_BITS = (1, 0, 1, 1)
-WARMUP = 4
+WARMUP = 2
 STEP_LEVELS = (
     (-0.3, ((1, 1, 1, 1), (0, 1, 1, 1), (1, 0, 1, 0))),
     (-0.1, ((1, 1, 0, 0), (1, 0, 1, 1), (0, 1, 0, 1))),
@@ -42,18 +42,19 @@ RECORD = (
 )
 
 
-def schedule():
+def schedule(record=True):
     """Input and bits of every conversion of the whole-stage run, and where its parts start.
 
     Returns (conversions, parts) with conversions a list of (vin, bits) and parts a dict of
-    index ranges: warmup, steps, record, idle.
+    index ranges: warmup, steps, record, idle. Without the record, that range is empty.
     """
     conversions = [(0.0, IDLE_BITS)] * WARMUP
     steps_start = len(conversions)
     for level, patterns in STEP_LEVELS:
         conversions += [(level, bits) for bits in patterns]
     record_start = len(conversions)
-    conversions += list(RECORD)
+    if record:
+        conversions += list(RECORD)
     idle = len(conversions)
     conversions.append((0.0, IDLE_BITS))
     parts = {"warmup": range(0, steps_start), "steps": range(steps_start, record_start),
@@ -321,12 +322,13 @@ def side_mean(log, tag):
     return (positive + negative) / 2, positive, negative
 
 
-def extract(folder, noise=True):
+def extract(folder, noise=True, record=True):
     """Runs the block benches at the corner into folder and writes folder/model_parameters.txt.
 
     Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP. Returns the values, the gain
     points and, besides, delta, first_tap, the step fit, the thresholds and the transistor
-    conversions of the whole-stage run.
+    conversions of the whole-stage run. Without the record the whole stage runs the warm-up and
+    the steps alone, and the model's thresholds are the design values (thresholds is then None).
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -344,12 +346,12 @@ def extract(folder, noise=True):
     delta = ratios["delta_pct"] / 100
 
     # WHOLE STAGE
-    conversions, parts = schedule()
+    conversions, parts = schedule(record)
     write_inputs(folder / "model_inputs.spi", conversions, supply)
     log = simulate(folder, "model_stage", "model_stage.sp")
-    record = waves.read(folder / "model_stage.txt", ["v(clk)", "v(dp)", "v(dm)", "v(p1)", "v(p2)", "v(p3)",
-                                                      "v(s)", "v(ph2)", "held", "vin"])
-    measured = read_conversions(record, len(conversions), supply)
+    stage_record = waves.read(folder / "model_stage.txt", ["v(clk)", "v(dp)", "v(dm)", "v(p1)", "v(p2)", "v(p3)",
+                                                            "v(s)", "v(ph2)", "held", "vin"])
+    measured = read_conversions(stage_record, len(conversions), supply)
     wanted = np.array([bits for _, bits in conversions])
     if np.any(measured["bits"] != wanted):
         raise ValueError("the bits read in the record differ from the bits driven")
@@ -416,8 +418,11 @@ def extract(folder, noise=True):
     values["offset"] = fit["offset"] / values["hold_gain"] * loop / summing
 
     # THRESHOLDS AND NOISE
-    turns = thresholds(measured["vin"], measured["q"])
-    values["upper"], values["lower"] = turns["upper"], turns["lower"]
+    turns = None
+    values["upper"], values["lower"] = VREF / 4, -VREF / 4
+    if record:
+        turns = thresholds(measured["vin"], measured["q"])
+        values["upper"], values["lower"] = turns["upper"], turns["lower"]
     values["vref"] = VREF
     values["noise"] = 0.0
     if noise:

@@ -33,7 +33,9 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED") or 0) or 1
 
     # MODEL PARAMETERS
-    values = model.extract(folder, noise=True)
+    # The whole stage runs only the conversions that give the dither ratio and the hold gain, so the
+    # model's comparators keep the design thresholds.
+    values = model.extract(folder, noise=True, record=False)
     for name in ("delta", "first_tap"):
         if name not in values:
             raise calibration.CalibrationError(f"extract() gave no {name}")
@@ -57,7 +59,8 @@ def main():
     print(f"tap_error_pct = {tap_error:.1f}")
     print(f"# model, seed {seed}: delta {values['delta']:.3e} from the capacitor bench, estimate {estimates['delta']:.3e}; "
           f"tap {values['first_tap']:.3e}, estimate {estimates['tap']:.3e} (applied {int(estimates['tap_applied']):03b}), "
-          f"spread {estimates['tap_spread']:.2e}; dither weight {estimates['weight']:.3f} codes")
+          f"spread {estimates['tap_spread']:.2e}; dither weight {estimates['weight']:.3f} codes; "
+          f"comparator thresholds at the design values, {1e3 * values['upper']:+.0f} and {1e3 * values['lower']:+.0f} mV, not measured")
     print(f"# before calibration (nominal weights): sndr {spectrum.sndr_db(uncorrected, periods, length):.2f} dB, "
           f"sfdr {spectrum.sfdr_db(uncorrected, periods, length):.2f} dB; {length} conversions, {periods} periods, no window")
     print(f"# testbench {int(estimates['conversions'])} conversions of calibration: {cpu:.1f} s cpu, {wall:.1f} s wall")

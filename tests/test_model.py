@@ -12,6 +12,17 @@ CASES = ROOT / "tests/cases"
 BINARY = ROOT / "build/model/stage_model_bench"
 
 
+# SCHEDULE
+def test_schedule_without_record_keeps_warmup_steps_and_idle():
+    full, parts = model.schedule()
+    short, short_parts = model.schedule(record=False)
+    assert len(parts["record"]) == len(model.RECORD) and len(short_parts["record"]) == 0
+    assert [full[k] for k in parts["steps"]] == [short[k] for k in short_parts["steps"]]
+    assert list(short_parts["warmup"]) == list(parts["warmup"]) == list(range(model.WARMUP))
+    assert short[-1] == full[-1] == (0.0, model.IDLE_BITS)
+    assert len(short) == model.WARMUP + 12 + 1
+
+
 # STEP FIT
 def step_case(dac=0.6, dac_delta=0.0015, dither=(0.040, 0.041, 0.039), offset=0.002, gain=1.996):
     conversions, parts = model.schedule()
