@@ -44,11 +44,15 @@ Rinn inn_source vinn 25
 
 .include cells/subadc.spice
 .include cells/stage.spice
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 .save v(clk) v(stair) v(vinp) v(vinn) v(dp) v(dm) v(xstage.phic) v(xstage.phi2)
 + v(xstage.xsubadc.upper_below) v(xstage.xsubadc.lower_above)
 
 .control
+* The d_cosim link makes ngspice lower trtol from 7 to 1. At 2 the thresholds moved by at most one
+* bracket step and the decision margin by 3 ps (tt_1v20_27c and ss_1v08_m40c) in a third less time;
+* at 7 the margin at ss_1v08_m40c moved by 27 ps.
+set xtrtol=2
 tran 2n $&tstop
 set wr_singlescale
 set wr_vecnames

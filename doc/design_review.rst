@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through two reviews that worked from the specification and the plan alone, and the first whole stage through a third, which ran short cases of it at ss_1v08_m40c. The table keeps every fault they showed with a failing case, what we did about it, and the run that shows the fix holds. Cases 1 to 10 come from the first review, 11 to 13 from the second and 14 to 18 from the third.
+The plan went through two reviews that worked from the specification and the plan alone, and the first whole stage through a third, which ran short cases of it at ss_1v08_m40c. The table keeps every fault they showed with a failing case, what we did about it, and the run that shows the fix holds. Cases 1 to 10 come from the first review, 11 to 13 from the second and 14 to 18 from the third. Cases 19 to 25 come from a fourth review of the built stage, which ran short cases at points of the specification's range that no sign-off corner takes and a whole clean-clone run on a second machine of the same kind.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,38 @@ The plan went through two reviews that worked from the specification and the pla
      - minor
      - Both are hand-written, the decoder's gates as small subcircuits in its own file. The generators and their rebuilt entries are gone.
      - reading the cells
+   * - 19
+     - The calibration logic accepts every window, and at +1 dBFS about 2% of the codes clip at the backend's limits, where they no longer follow the dither. A window taken at +1 dBFS reads the dither weight 1.5% low and leaves the stage at 47.5 dB of SNDR until the next window ends.
+     - major
+     - Not built yet. Each window counts the codes at either backend limit and is discarded when it has any, keeping the previous estimates and raising a status bit. Single conversions are never gated on their code, because that gate depends on the dither and would bias the weight.
+     - listed in signoff/pending (``overrange_window``); logic bench cases with an over-range window between two good ones and with over-range at start-up
+   * - 20
+     - The OTA's first stage runs out of headroom wherever the transistors are fast and hot: 58.0 dB of DC gain at ff_1v08_95c and 59.6 dB at ff_1v32_95c, and 206.1 and 209.4 uVrms of noise there. No sign-off corner is fast and hot.
+     - major
+     - Not built yet. Room for the first stage at fast and hot, kept as project rows on the fast corner at 95 C and both supplies.
+     - listed in signoff/pending (``crossing_dc_gain``, ``crossing_noise``)
+   * - 21
+     - The capacitor bench drove the p and n plates of a group in phase, so a coupling from an n-side plate to mp added where the differential transfer subtracts it. Delta and the DAC-to-dither ratio were not the differential values.
+     - minor
+     - The n plates are driven in antiphase, switched as for q = +1, and the bench reads the signed charge on both summing nodes. It fails on an in-phase drive.
+     - capacitors bench (project rows ``dac_delta``, ``dac_dither_ratio``, ``input_dac_ratio``; the array's row ``dac_dither_drawn``); tests ``test_capacitors.py``, among them an in-phase coupling given the wrong sign
+   * - 22
+     - The start-up bench measured settling against each waveform's own last value, so a start-up into a latched state would have passed with a short time.
+     - minor
+     - No time is taken unless the output common mode at the end of the last phase 1 is within 10 mV of the stage's VCMO and the tail current within 2% of its design value, solved at the corner from a copy of the bias and OTA at their working point.
+     - startup bench at every corner (row ``startup``); tests ``test_startup.py``, among them a start latched at 0.14 V
+   * - 23
+     - The bootstrap's cascode peaks at turn-off at 1.48 V at ss_1v32_m40c and 1.51 to 1.59 V for inputs from 0 to +3 dBFS, against the 1.5 V maximum drain-source voltage of the kit's model card. No corner has slow transistors at 1.32 V and no bench feeds an input beyond full scale.
+     - major
+     - Not built yet. Vgs and Vgd within 1.65 V and Vds within 1.5 V in transients, at every corner, at slow transistors with 1.32 V and for inputs up to +3 dBFS.
+     - listed in signoff/pending (``device_stress``)
+   * - 24
+     - A clean-clone run on a second machine of the same kind took 72 minutes and 436 core-minutes and failed, because the 200-conversion record ran past its 40-minute time-out at 12.3 s a clock period. Machines of the kind differ by 2 to 2.6 times, and a CI machine may have 2 cores.
+     - critical
+     - TIMEFIX
+     - TIMERUN
+   * - 25
+     - With fast transistors the sub-ADC thresholds reach 63.6 mV and -62.5 mV at 3 sigma over 20 samples, and the rail-switched comparator units that would help were dropped only because the small-signal benches' held operating point, which solved the whole stage, then failed.
+     - major
+     - The ota, loop and noise benches now solve the phase-2 network alone (bias, OTA, array, bootstraps and next stage), with no sub-ADC, decoder or clock generator, so those cells can no longer break them. The better comparator and threshold rows over mismatch at the fast corner are not built yet.
+     - ota, loop and noise benches at every corner; the comparator part listed in signoff/pending (``crossing_comparator_mismatch``)
