@@ -7,7 +7,7 @@ import subprocess
 
 import numpy as np
 
-from bazmdac import capacitors, noise as noise_estimate, waves
+from bazmdac import capacitors, network, noise as noise_estimate, waves
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 VREF = 0.6
@@ -355,7 +355,6 @@ def extract(folder, noise=True):
         raise ValueError("the bits read in the record differ from the bits driven")
     if np.max(np.abs(measured["vin"] - np.array([v for v, _ in conversions]))) > 1e-4:
         raise ValueError("the sampled input differs from the driven input by more than 0.1 mV")
-    held = waves.tagged(log, "model-held", 11)
 
     steps = list(parts["steps"])
     signs = 2 * measured["bits"][steps] - 1
@@ -374,23 +373,20 @@ def extract(folder, noise=True):
     r_mshort, r_oshort, r_dac, r_dither, r_input = waves.tagged(log, "model-switches", 5)
 
     # PHI2 NETWORK
-    mp, mn, outp, outn, cmfb, gcm, gnextp, gnextn, tail, ginp, ginn = held
-    (folder / "model_held.spi").write_text(
-        f".param held_mcm={(mp + mn) / 2:.9g} held_od={outp - outn:.9g} held_ocm={(outp + outn) / 2:.9g}\n"
-        f".param held_cmfb={cmfb:.9g} held_gcm={gcm:.9g} held_gnextp={gnextp:.9g} held_gnextn={gnextn:.9g}\n"
-        f".param held_ginp={ginp:.9g} held_ginn={ginn:.9g} held_tail={tail:.9g} with_noise={1 if noise else 0}\n")
+    # The network finds its own phase-2 operating point from a transient of its own; its devices draw
+    # their own mismatch, and its bias is not trimmed to the stage's.
+    (folder / "model_network.spi").write_text(f".param with_noise={1 if noise else 0}\n")
     log = simulate(folder, "model_network", "model_network.sp")
+    network.held_point_from_log(log)
+    mp, mn, tail = waves.tagged(log, "operating-point transient", 3)
     points = [line.split()[1:] for line in log.splitlines() if line.startswith("model-point ")]
     gains = [line.split()[1:] for line in log.splitlines() if line.startswith("model-gain ")]
     if len(points) != 1 or len(gains) != 3 or any(len(fields) != 2 for fields in gains):
         raise waves.WaveError(f"{len(points)} held points and {len(gains)} gains, 1 and 3 expected")
     for target, od, common, held_tail in points:
-        od, common, held_tail = float(od), float(common), float(held_tail)
-        if abs(od - float(target)) > 2e-3:
-            raise ValueError(f"held swing {od:.4f} V missed its target {target} V")
-        if abs(common - (mp + mn) / 2) > 0.02 * abs((mp + mn) / 2) or abs(held_tail - tail) > 0.02 * abs(tail):
-            raise ValueError(f"held point at {target} V: input common mode {common:.4f} V or tail "
-                             f"{held_tail * 1e6:.1f} uA differs from the transient's by more than 2%")
+        if abs(float(od) - float(target)) > 2e-3:
+            raise ValueError(f"held swing {float(od):.4f} V missed its target {target} V")
+        network.check_held_point((mp, mn, tail), (common, common, held_tail))
     swing = [float(target) for target, _ in gains]
     incremental = [float(gain) for _, gain in gains]
     aol = large_signal_gain(swing, incremental)

@@ -1,7 +1,4 @@
 * bazmdac phi2 loop gain, differential and common mode, by voltage and current injection
-.include benches/stage_parts.spi
-.include cells/subadc.spice
-.include cells/stage.spice
 .include benches/phi2_network.spi
 .include benches/operating_point.spi
 .control

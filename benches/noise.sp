@@ -1,7 +1,4 @@
 * bazmdac noise of the phi2 and phi1 networks from .noise
-.include benches/stage_parts.spi
-.include cells/subadc.spice
-.include cells/stage.spice
 .include benches/phi2_network.spi
 .include benches/operating_point.spi
 
@@ -10,15 +7,11 @@
 Bheld_ac held_ac 0 v = v(nextp_ac) - v(sump_ac) - v(nextn_ac) + v(sumn_ac)
 
 * PHASE-1 GATE HOLD
-* The input switches' bootstrapped gates float in phi1. For the sampling phase below they are tied to
-* their values late in the stage's phase 1 through 1 Gohm; without that path the phase-1 operating
-* point failed at ss_1v08_m40c, and through 1 ohm it failed at ff_1v32_m40c. In the amplification
-* phase the path is open (1e15 ohm). It stays out of the network the OTA and loop benches share,
-* where the same open path made the operating point fail at ff_1v08_95c. The held operating point
-* also sets 1 Gohm from every node to ground (operating_point.spi), which stays set here, so in the
-* sampling phase the gates sit between their hold and ground. The capacitance on M that this phase
-* reads moved by under 0.05% with it (5.6127 against 5.6123 pF at tt_1v20_27c, CI run against the
-* noise bench before the shunt was lowered).
+* The input switches' bootstrapped gates float in phase 1. For the sampling phase below they are tied
+* through 1 Gohm to their values late in the transient's phase 1; in the amplification phase the path is
+* open (1e15 ohm). In the earlier network of the stage's cells the phase-1 operating point failed at
+* ss_1v08_m40c without that path and at ff_1v32_m40c through 1 ohm.
+.csparam supply={vdd}
 Lginp_ac ginp_ac release_ginp 1u
 Rginp_ac release_ginp hold_ginp 1e15
 Vhold_ginp hold_ginp 0 0
@@ -50,7 +43,12 @@ write noise_phi2.raw
 * The charge frozen on M when phi1e opens carries kT times the capacitance on M, read here at
 * 1 MHz with the clamp on. Its .noise does not converge with bandwidth, because the PSP gate
 * resistance of the 600 um pair adds a floor above 1 GHz that the frozen charge never sees.
+* The CMFB node is held with its phase-1 charge (refresh), so the outputs sit at their phase-1 common
+* mode. Held at its phase-2 value, the open common-mode loop put them at 0.13 V in the earlier network
+* of the stage's cells and at 0.83 V in this one, and the capacitance read here followed the level
+* (5.61 and 7.12 against 5.70 pF at tt_1v20_27c).
 alter vservo dc = 0
+alter vrefresh dc = 1
 alter vhold_ginp dc = $phase1_ginp
 alter vhold_ginn dc = $phase1_ginn
 alter lginp_ac = 1e15
@@ -59,7 +57,12 @@ alter rginp_ac = 1e9
 alter rginn_ac = 1e9
 alter rmp_ac = 1e15
 alter rmn_ac = 1e15
-alter vclock_ac dc = 0
+alter rgcm_ac = 1e15
+alter rgnextp_ac = 1e15
+alter rgnextn_ac = 1e15
+alter venable1 dc = 0
+alter venable2 dc = $&supply
+alter venable_input dc = 0
 alter imp_ac acmag = 0.5
 alter imn_ac acmag = -0.5
 ac lin 1 1Meg 1Meg

@@ -1,7 +1,4 @@
 * bazmdac OTA open-loop gain at its phi2 operating point
-.include benches/stage_parts.spi
-.include cells/subadc.spice
-.include cells/stage.spice
 .include benches/phi2_network.spi
 .include benches/operating_point.spi
 .control
