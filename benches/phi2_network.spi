@@ -119,7 +119,8 @@ Vcmfb_switch cmfb_switch 0 dc 1 pwl(0 1 5p 1 10p 0)
 Bservo_od servo_od 0 v = v(servo_gain) * (v(target_od) - (v(otap_ac) - v(otan_ac)))
 Bhold_mp hold_mp 0 v = v(target_mcm) - v(servo_od) / 2
 Bhold_mn hold_mn 0 v = v(target_mcm) + v(servo_od) / 2
-Bhold_cmfb hold_cmfb 0 v = v(refresh) * (({vdd} - 0.55) + 0.3 * tanh(((v(otap_ac) + v(otan_ac)) / 2 + v(vbp_ac) - v(vcmo_ac) - ({vdd} - 0.55)) / 0.3))
+Bhold_cmfb hold_cmfb 0 v = v(refresh) * (({vdd} - 0.55)
++ + 0.3 * tanh(((v(otap_ac) + v(otan_ac)) / 2 + v(vbp_ac) - v(vcmo_ac) - ({vdd} - 0.55)) / 0.3))
 + + (1 - v(refresh)) * (v(target_cmfb) + 0.3 * tanh(v(servo_gain) * ((v(otap_ac) + v(otan_ac)) / 2 - v(target_ocm)) / 0.3))
 .nodeset v(cmfb_ac)={vdd - 0.55}
 .model hold_switch sw vt=0.5 vh=0.2 ron=1 roff=1e15
