@@ -23,7 +23,7 @@ REQUIRED = ("vref", "cx", "cf", "cdp", "cdm", "cp1", "cp2", "cp3", "cm",
 OPTIONAL = ("hold_gain",)
 
 # INPUT SCHEDULE
-# Bits are (p1, p2, p3, s) as logic levels. The idle bits are those of the small-signal network.
+# Bits are (p1, p2, p3, s) as logic levels. The warm-up takes the small-signal network's bits.
 IDLE_BITS = (1, 0, 1, 1)
 WARMUP = 2
 STEP_LEVELS = (
@@ -46,7 +46,7 @@ def schedule(record=True):
     """Input and bits of every conversion of the whole-stage run, and where its parts start.
 
     Returns (conversions, parts) with conversions a list of (vin, bits) and parts a dict of
-    index ranges: warmup, steps, record, idle. Without the record, that range is empty.
+    index ranges: warmup, steps and record. Without the record, that range is empty.
     """
     conversions = [(0.0, IDLE_BITS)] * WARMUP
     steps_start = len(conversions)
@@ -55,10 +55,8 @@ def schedule(record=True):
     record_start = len(conversions)
     if record:
         conversions += list(RECORD)
-    idle = len(conversions)
-    conversions.append((0.0, IDLE_BITS))
     parts = {"warmup": range(0, steps_start), "steps": range(steps_start, record_start),
-             "record": range(record_start, idle), "idle": range(idle, idle + 1)}
+             "record": range(record_start, len(conversions))}
     return conversions, parts
 
 
@@ -75,8 +73,6 @@ def write_inputs(path, conversions, supply):
     """The whole-stage run's input sources, bit sources and times, as model_stage.sp includes them."""
     vin = [value for value, _ in conversions]
     lines = [f".csparam tstop={FIRST_RISE + (len(conversions) + 0.5) * PERIOD:.6g}",
-             f".csparam theld={FIRST_RISE + (len(conversions) - 1) * PERIOD + 24e-9:.6g}",
-             f".csparam tgate={FIRST_RISE + (len(conversions) - 1) * PERIOD - 5e-9:.6g}",
              f"Vinp inp_source 0 pwl({pwl([0.6 + v / 2 for v in vin])})",
              "Rinp inp_source vinp 25",
              f"Vinn inn_source 0 pwl({pwl([0.6 - v / 2 for v in vin])})",

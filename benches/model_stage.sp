@@ -4,9 +4,8 @@
 
 * INPUT AND BITS
 * The script writes model_inputs.spi into the run folder: the stepped input sources behind 25 ohm,
-* one source a bit (bit1_source to bits_source, inverted by the drivers below), and tstop; theld and
-* tgate are not read here. Every value changes 1 ns after CLK falls, like the logic, and holds through
-* its sampling edge.
+* one source a bit (bit1_source to bits_source, inverted by the drivers below), and tstop. Every value
+* changes 1 ns after CLK falls, like the logic, and holds through its sampling edge.
 .include model_inputs.spi
 
 * BIT DRIVERS
@@ -21,7 +20,7 @@ XPBS s bits_source vlogic vlogic sg13_lv_pmos w=1u l=0.13u
 
 .include cells/subadc.spice
 .include cells/stage.spice
-.option method=gear reltol=2e-3
+.option method=gear reltol=2e-3 klu
 .save v(clk) v(dp) v(dm) v(p1) v(p2) v(p3) v(s) v(ph2) v(nextp) v(nextn) v(sump) v(sumn) v(vinp) v(vinn)
 
 .control

@@ -13,14 +13,14 @@ BINARY = ROOT / "build/model/stage_model_bench"
 
 
 # SCHEDULE
-def test_schedule_without_record_keeps_warmup_steps_and_idle():
+def test_schedule_without_record_keeps_warmup_and_steps():
     full, parts = model.schedule()
     short, short_parts = model.schedule(record=False)
     assert len(parts["record"]) == len(model.RECORD) and len(short_parts["record"]) == 0
     assert [full[k] for k in parts["steps"]] == [short[k] for k in short_parts["steps"]]
     assert list(short_parts["warmup"]) == list(parts["warmup"]) == list(range(model.WARMUP))
-    assert short[-1] == full[-1] == (0.0, model.IDLE_BITS)
-    assert len(short) == model.WARMUP + 12 + 1
+    assert full[-1] == model.RECORD[-1] and short[-1] == full[parts["steps"][-1]]
+    assert len(short) == model.WARMUP + 12
 
 
 # STEP FIT
