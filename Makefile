@@ -10,7 +10,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 .PHONY: typ corners mc crossings test rtl model layout pex picture cal datasheet
 
 # LOGIC FOR D_COSIM
-rtl: build/rtl/dither build/rtl/thresholds build/rtl/reset_bench
+rtl: build/rtl/dither build/rtl/thresholds build/rtl/subadc build/rtl/reset_bench
 
 build/rtl/dither: $(RTL)
 	mkdir -p build/rtl
@@ -19,6 +19,10 @@ build/rtl/dither: $(RTL)
 # One Icarus instance runs in an ngspice process, so the thresholds bench has the LFSR and the
 # search in one module.
 build/rtl/thresholds: rtl/thresholds_cosim.sv rtl/threshold_search.sv rtl/dither_lfsr.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+build/rtl/subadc: rtl/subadc_cosim.sv rtl/threshold_search.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 

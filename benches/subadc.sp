@@ -1,8 +1,9 @@
 subadc threshold search
 .include cells/subadc.spice
 
-.option method=gear reltol=1e-4 noinit
-.param vdiff=0.15
+.option method=gear reltol=1e-3 noinit klu
+.param treset=40n
+.csparam tstop=1081n
 
 * SUPPLY AND REFERENCES
 VDD vdd 0 {vdd}
@@ -13,15 +14,9 @@ VREFN refn_source 0 0.3
 RREFN refn_source vrefn 50
 CREFN vrefn 0 100p
 
-* INPUT
-VINP inp_source 0 {0.6 + vdiff/2}
-VINN inn_source 0 {0.6 - vdiff/2}
-RINP inp_source vinp 100
-RINN inn_source vinn 100
-
 * CLOCKS
-* CLK rises at 4.5 ns and every 50 ns after, so the third decision is taken near 105 ns and held
-* until phase 1 starts again after 129 ns.
+* CLK rises at 4.5 ns and every 50 ns after. Conversion n samples on the rise at 4.5 + 50 n ns and
+* holds its decisions until phase 1 starts again after the fall 25 ns later.
 VCLK clock_source 0 pulse(0 {vdd} 4.5n 100p 100p 24.9n 50n)
 RCLK clock_source clk 50
 .nodeset v(xclock.p1_on)={vdd} v(xclock.clk_late)=0 v(xclock.p2_onb)={vdd}
@@ -33,6 +28,32 @@ CL1EB phi1eb 0 100f
 CL2 phi2 0 400f
 CL2B phi2b 0 300f
 CL2E phi2e 0 100f
+
+* SEARCH LOGIC
+* Clock, reset and decisions cross into the logic with one threshold each, so that Icarus sees one
+* edge a crossing.
+Vreset reset_source 0 pwl(0 0 {treset} 0 {treset + 100p} {vdd})
+Arx [clk reset_source dp dm] [clk_digital reset_digital dp_digital dm_digital] logic_in
+.model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
+Asearch [clk_digital reset_digital dp_digital dm_digital]
++ [code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] search_logic
+.model search_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/subadc"]
+
+* INPUT
+* Two conversions at zero input, then the upper and lower thresholds in turn. The logic registers
+* dp and dm on the CLK fall that ends a conversion and sets the next input 1 ns later, which holds
+* through the next sampling edge. The differential input is the 14-bit code times 62.5 uV.
+Acode [code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0]
++ [level13 level12 level11 level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0] code_out
+.model code_out dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p
+Bcode code 0 v = 62.5u * (v(level0) + 2 * v(level1) + 4 * v(level2) + 8 * v(level3) + 16 * v(level4)
++ + 32 * v(level5) + 64 * v(level6) + 128 * v(level7) + 256 * v(level8) + 512 * v(level9)
++ + 1024 * v(level10) + 2048 * v(level11) + 4096 * v(level12) - 8192 * v(level13))
+VINCM incm 0 0.6
+EINP inp_source incm code 0 0.5
+EINN inn_source incm code 0 -0.5
+RINP inp_source vinp 100
+RINN inn_source vinn 100
 
 * INPUT SWITCHES
 * The bootstraps carry the array's input switches and Cx besides the comparator switches.
@@ -48,88 +69,16 @@ XDUT vinp vinn ginp ginn vrefp vrefn phi1b phi1eb phih phic dp dm vdd 0 subadc
 CDP dp 0 10f
 CDM dm 0 10f
 
+.save v(clk) v(code) v(dp) v(dm)
+
 .control
-let failed = 0
-let thresholds = vector(2)
-let side = 0
-let half = 0
-let lowest = 0
-let highest = 0
-
-* BISECTION
-* Nine steps over 200 mV leave 0.4 mV, far inside the 50 mV row.
-* Each step runs three cycles and reads the third decision from 10 ns after phic rises.
-* Old plots are destroyed and the output levels preset to impossible values before each
-* step, to keep a transient that never started from reusing the previous result.
-while side < 2
-  if side = 0
-    let low = 0.05
-    let high = 0.25
-  else
-    let low = -0.25
-    let high = -0.05
-  end
-  let step = 0
-  while step < 9
-    let middle = (low + high) / 2
-    alterparam vdiff = $&middle
-    reset
-    destroy all
-    let lowest = -1
-    let highest = 10
-    tran 0.5n 125n
-    let half = v(vdd)[0] / 2
-    let window = time ge 115n
-    if time[length(time) - 1] < 124.9n
-      let failed = 1
-    end
-    if side = 0
-      let lowest = vecmin(v(dp) + 10 * (1 - window))
-      let highest = vecmax(v(dp) * window)
-    else
-      let lowest = vecmin(v(dm) + 10 * (1 - window))
-      let highest = vecmax(v(dm) * window)
-    end
-    if highest < half * 0.5
-      let decision = 0
-    else
-      if lowest > half * 1.5
-        let decision = 1
-      else
-        let failed = 1
-        let decision = 0
-      end
-    end
-    if side = 0
-      if decision = 1
-        let high = middle
-      else
-        let low = middle
-      end
-    else
-      if decision = 1
-        let low = middle
-      else
-        let high = middle
-      end
-    end
-    let step = step + 1
-  end
-  let thresholds[side] = (low + high) / 2
-  let side = side + 1
-end
-
-* REPORT
-if failed = 0
-  let upper_error = 1000 * (thresholds[0] - 0.15)
-  let lower_error = 1000 * (thresholds[1] + 0.15)
-  echo "upper_error_mv = $&upper_error"
-  echo "lower_error_mv = $&lower_error"
-  quit 0
-else
-  echo "subadc bench failed: a transient did not finish or a decision was not a logic level"
-  quit 1
-end
+* The d_cosim instance makes ngspice lower trtol from 7 to 1, which nearly doubles the time
+* points for the same thresholds, so xtrtol puts it back.
+set xtrtol=7
+tran 0.5n $&tstop
+set wr_singlescale
+set wr_vecnames
+wrdata subadc.txt v(clk) v(code) v(dp) v(dm)
 .endc
 
 .end
