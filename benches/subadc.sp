@@ -75,7 +75,7 @@ CDM dm 0 10f
 * The d_cosim instance makes ngspice lower trtol from 7 to 1, which nearly doubles the time
 * points for the same thresholds, so xtrtol puts it back.
 set xtrtol=7
-tran 0.5n $&tstop
+tran 2n $&tstop
 set wr_singlescale
 set wr_vecnames
 wrdata subadc.txt v(clk) v(code) v(dp) v(dm)
