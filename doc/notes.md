@@ -34,6 +34,7 @@ Each entry is a design failure met while building the stage, with its cause and 
 - The 5.7 mV that remained outside plus and minus Vref/4 (subadc bench, tt_1v20_27c, no mismatch) did not move with equal output loads, with the comparator's inputs and outputs swapped, with ideal input switches, with an ideal reference drive (4.5 mV), without the lift units (6.4 mV), with reltol=1e-6 or with a 10 ps step, and no decision depended on the one before (one-off runs). The comparators fired two gates into the hold, when the bottom plates were still 27 mV above vss and had been 30 mV apart 50 ps earlier, having started from the two different input voltages. The comparators now fire four gates into the hold: 1.4 mV at tt_1v20_27c, 0.6 mV at ss_1v08_m40c and 1.8 mV at ff_1v32_m40c. The thresholds bench's decision margin at ss_1v08_m40c fell from 149.8 to 68.5 ps; its cause was not looked into.
 - In the CI run after the clock bench got its heavier loads, lower_threshold came out at -50.3 mV against 50 (worst of mean and 3 sigma; mean -9.8 mV, sigma 13.5 mV over 20 samples from seed 1, tt_1v20_27c), with the 5.7 mV above in the mean. With the four gates of hold the same bench gives a sigma of 11.9 mV (upper) and 11.8 mV (lower) and a worst of 38.4 and 38.8 mV (the clock generator's new devices change which random values the comparators draw, so the samples are not the same ones).
 - The lift units carry no signal, so a gate offset reaches the input at (6 Cu + parasitics) / 4 Cu, about 1.64 V/V. Three input units a side taken to vss in the hold and the fourth to vdd, through a PMOS on the complement of phih, give the gates the same starting level without them, at about 1.4 V/V: 8.3 and 9.8 mV sigma over 20 samples at tt_1v20_27c, and 10.2 to 12.1 mV with fast transistors at the crossings, against 17 to 19 mV with the lift units. It was not kept: with it the held operating point of the OTA, loop and noise benches failed at two to four of the four corners, and the bench could not be made to converge at every corner within the time given to it (see Benches). It is the first change to take up again.
+- Over 20 samples at tt_1v20_27c (seed 1, signoff sim) the closed-loop subadc bench gave the upper threshold a mean of -2.2 mV and a sigma of 15.8 mV (3 sigma -49.6 mV, met by 0.4 mV) and the lower -0.7 and 11.6 mV. On four of those samples the former bench, which repeated one steady input for each bisection step, read up to 3.1 mV closer to nominal, while without mismatch the two agree within 0.06 mV. In the new bench each comparator decides right after a conversion about 300 mV away on the other side, as in the stage, so with mismatch the threshold depends on the conversion before it. The cause in the comparator's reset or hold has not been found. It is the first thing to look at with the rail-switched units below.
 - The SR latch at the comparator outputs is replaced by buffers. Both outputs stay low until the decision and hold it until phic falls in phase 1, so a DAC plate stays at VCM until its decision arrives instead of starting towards the previous one.
 
 ## Clock generator
@@ -60,7 +61,25 @@ Each entry is a design failure met while building the stage, with its cause and 
 
 - The first whole run with the model, calibration, logic and flow benches took 217 core-minutes (clean-clone .ci/run, 39.2 minutes on 8 cores), against the 180 a 2-core machine allows. The held phase-2 network of the model's extraction was the largest part that could shrink: at ss_1v08_m40c each of its operating points failed both gmin steppings before source stepping found it, 225 s of CPU for one network run. The network now goes to source stepping at once (option gminsteps=0), takes the gain at three swings (0, 0.3 and 0.6 V, the gain being even in the swing) and checks the held point at the largest, which gave the same gains and brought the network run to 46 s at ss_1v08_m40c and 33 s at tt_1v20_27c (signoff sim of the model and calibration benches). The model takes four fixed-point steps of its gain instead of eight, which left every figure of both benches unchanged to the printed digit and cut the 2^26-conversion testbench from 34 to 22 s. The same gmin option in the small-signal benches' held operating point saved no CPU time that stood out from the load of the machine (ota, loop and noise at the four corners, signoff sim), and was not kept. The next clean-clone run, with the same figures, took 168 core-minutes and 27.1 minutes.
 
-- The subadc bench runs the clock generator and the input bootstraps with the comparators, so that the plates and clocks are the stage's; a sample takes about 75 s of one core at tt_1v20_27c (20 samples in 4 minutes on six cores). Its bisection takes nine steps a threshold, which leaves 0.4 mV of its 200 mV span, instead of twelve.
+- A whole clean-clone run on a second machine of the same kind took 72 minutes and 436 core-minutes and failed, because stage_typ ran past its 40-minute time-out at 12.3 s a clock period (design review, case 24). The machine of these notes' later runs is of that slower speed: the stage bench of 55ad08d took 796 s of one core at tt_1v20_27c for its 73 periods, 10.9 s a period, with the machine loaded. The runs below are all from it.
+- Where a period's time goes (stage deck at tt_1v20_27c, 4 warm-up and 8 recorded conversions, `rusage all`): device loading takes about 82% of the transient, at 3.6 iterations a time point and about 5 ms an iteration for the 439 PSP transistors, and 90% of the accepted points lie within 3 ns after the two CLK edges (about 180 after the rise and 140 after the fall, against one a nanosecond elsewhere). The points follow the edges of the clock generator, comparators and decoder, and the switch-off of the next stage's sampling network, whose small charges set the truncation error. The bench parts around the stage hold 34 of the 439 transistors.
+- The d_cosim link of the dither logic makes ngspice lower trtol from 7 to 1 for the whole circuit. We tried the following on that deck at tt_1v20_27c, ss_1v08_95c and ss_1v08_m40c, each against the deck of 55ad08d run beside it, with the held residues of the 8 conversions compared (a sixth of a 13-bit step is 0.024 mV):
+
+| setting | CPU against 55ad08d | largest held residue move | kept |
+|---|---|---|---|
+| xtrtol=7 | 0.52, 0.52, 0.44 | 0.310, 0.125, 0.221 mV | no |
+| xtrtol=7, tran 1n or 0.5n | 0.56 and 0.63 at tt | 0.309 and 0.308 mV at tt | no |
+| xtrtol=3 | 0.67 at tt, 0.60 at ss_1v08_m40c | 0.088 and 0.041 mV | no |
+| xtrtol=2 with KLU | 0.74, 0.81, 0.72 | 0.011, 0.037, 0.027 mV | no |
+| xtrtol=2, chgtol=5e-15, KLU | 0.89 at tt, 0.87 at ss_1v08_m40c | 0.012 and 0.014 mV | no |
+| method=trap with KLU | 0.71, 0.80, 0.70 | 0.020, 0.024, 0.038 mV | no |
+| bypass=1 | same iterations and points | none | no |
+| bit drivers of the logic replaced by the bridge behind 2 kohm | 0.99 of KLU alone | 0.0008 mV | no |
+| KLU | 0.91 at tt, 0.94 at ss_1v08_m40c | 0.0005 mV | yes |
+
+- With xtrtol=7 the stage's own output 0.2 ns before ph2 falls moved by only 0.04 to 0.05 mV; the rest of the move arose in the next stage's switch-off between ph2's fall and its held sample. A smaller largest step did not help, so the error is made at the edges. Every setting that cut the points moved that held sample by more than a sixth of a step, and chgtol, which sets the tolerance of the small logic charges, buys back the accuracy only with the points. xtrtol is read as a whole number (1.5 gave the results of 1). The stage records therefore keep trtol at 1 and take KLU alone, about 8% less CPU time, short of the 0.6 we aimed at.
+- The other benches were cut instead. The ota, loop and noise benches solve the phase-2 network alone (bias, OTA, array, bootstraps and next stage) from one network period of their own, in 12 to 26 s of CPU a run against 197 to 285 s, with no whole-stage period (Benches). The thresholds bench searches both thresholds by bisection in bench logic, 22 periods a run instead of 46, with KLU and xtrtol=2, which moved the thresholds by at most one bracket step of 0.125 mV and the decision margin by 3 ps at tt_1v20_27c and ss_1v08_m40c (xtrtol=7 moved the margin by 27 ps at ss_1v08_m40c). The model's whole-stage run has two warm-up conversions instead of four and no idle conversion at its end (30 periods), and the calibration bench runs only the warm-up and the 12 steps (14 periods) instead of 33. Over 8 conversions at tt_1v20_27c, ss_1v08_m40c and ff_1v32_m40c the step fit, dither ratio and hold gain moved by under 0.013 mV with two warm-up conversions; one record residue near the lower threshold moved by 0.026 mV at ss_1v08_m40c, where a control run with six warm-up conversions agreed with two within 2.2 uV, so the run with four was the odd one. The planted fault dac_choice fails a row of the model bench at tt_1v20_27c alone (model_agreement_typical, 49.7% FS with the fault), so its run costs one model run instead of four. The offset bench reads conversions 4 and 5 instead of 10 and 11 (one sample gave the same offset within 0.2 uV), and the start-up bench stops at 1.36 us instead of 1.8 us.
+- The subadc bench runs the clock generator and the input bootstraps with the comparators, so that the plates and clocks are the stage's. It now searches both thresholds in one transient with the thresholds bench's search logic in d_cosim (without the dither LFSR), upper and lower conversions in turn after two at zero input, ten a threshold over 150 +- 128 mV, which leaves a 0.25 mV bracket; a threshold outside that window fails the bench. A sample simulates 1081 ns (22 clock periods) instead of eighteen 125 ns transients at reltol=1e-4, and took 41 to 49 s of CPU at the four corners against about 220 s (signoff sim, no mismatch, schematic). It runs gear at reltol=1e-3 with KLU, xtrtol=7 and a 2 ns print step, which gave the same thresholds at the four corners, within 0.06 mV at tt_1v20_27c of a 12-step run of the former bench at reltol=1e-4. reltol=2e-3 moved both thresholds by 0.5 mV at ff_1v32_m40c and was not kept.
 
 ## Array layout
 
@@ -142,6 +161,20 @@ The other benches that hold the array ran once on the extracted view at tt_1v20_
 - The calibration record is 16384 conversions with 1559 sine periods (1.903 MHz). 1559 is prime, so the sine takes exactly one bin and no window is applied. SNDR counts every bin but DC and the signal's, and SFDR is the signal over the largest of them. The testbench also rebuilds the output with the nominal weights (4096 codes for q, 4096/15 for each dither bit and no delta), which gives the spectrum before calibration.
 - In make cal the backend code of the d_cosim window is made in the deck from the next stage's held sample, one behavioural source a bit into adc_bridges with a single threshold. The next stage holds conversion n from ph2's fall until phase 2 of conversion n+1 starts, after CLK rises, so the code is steady when the logic reads it on that rise. The post script checks this: it compares the code just before each CLK rise with the one quantized from the held sample 3 ns after ph2's fall, and fails on any difference.
 - tests/cases/noise_sources.raw and noise_garbled.raw are hand-written inputs of about 1 kB in ngspice's ASCII raw format, for the tests of the noise reader; they are not simulation output.
+
+- The ota, loop and noise benches and the model's network took their phase-2 operating point from a 400 ns transient of the whole stage, and the held copy of the network contained the clock generator, decoder and sub-ADC. It cost 200 to 290 s of CPU a run and failed whenever those cells changed (design review, case 25). The network is now the bias, OTA, array, input and VCM bootstraps and the next stage's input network alone. Copies of the clock generator's last stages drive its phase lines, and gates of the decoder's output sizes drive the dither lines. It runs one phase 1 into phase 2 on its own, is then held and solved as before, and takes 12 to 26 s of CPU a run (signoff sim, extracted array, four corners). DC gain, both phase margins and the noise moved by at most 0.09 dB, 0.17 degrees and 2.4 uVrms.
+- The first such transient left Cx plate b on the 1 Tohm shunts at 0.25 V. Its step onto VCM kicked VCMI, and M's common mode came out 96 mV high at tt_1v20_27c. Plate b now starts on VCM.
+- The CMFB node starts each network transient with the charge of the stage's periodic state. Centred on vbp, this start found the collapsed-bias point at three corners, so it is limited to 0.3 V about vdd - 0.55 V. The 2% check of the held point also passed a tail of zero in one broken run, so the benches now also fail a transient that leaves M outside 0.1 to 0.7 V or the tail outside 0.5 to 2.5 mA.
+- Hold inductors of 1e15 H during the network's transient let the solver run away (M at 4.8 V within 0.3 ns at ss_1v08_95c). They are 1 uH in the transient and 1e15 H after it.
+- The capacitance on M was read with the CMFB node held at its phase-2 value, where the open common-mode loop railed the outputs (0.13 V at tt_1v20_27c). It is now read at the phase-1 common mode: 5.70 against 5.61 pF at tt_1v20_27c and 6.89 against 6.14 pF at ss_1v08_m40c (noise and model benches, extracted array).
+- The 1 Gohm shunts of the old held point added low-frequency noise to the held sample, 2.3 uV of 126.9 uV at tt_1v20_27c, where the old bench's comment had estimated under 1 uV. The new network needs no shunt.
+- M's common mode follows VCMI, which settles over several periods. One network period leaves M 1.6 mV under its eight-period value at ss_1v08_m40c and the DC gain 0.09 dB low (72.01 against 71.96 dB for 28 against 10.5 s of CPU); one period is kept.
+- The network's bias is no longer trimmed to the stage's tail, because there is no stage tail to match. A tail 8.2% low moved the model's residue error by 0.0014% FS at tt_1v20_27c (model bench).
+- The capacitor bench drove the p and n plates of a group in phase, so a coupling from a negative-side plate to mp added to the group where the differential transfer subtracts it (design review, case 21). The negative plates are now driven in antiphase, switched as for q = +1, and the reader takes the signed charge on each summing node and fails on an in-phase drive. Each reading on one side fell by exactly twice the couplings the extraction lists. Delta moved from -0.0014% to -0.0105% and the array's DAC-to-dither error from 0.0006% to 0.0189% (capacitors bench, extracted array, tt_1v20_27c, no mismatch), and the model bench then gave 0.0077% FS instead of 0.0207% at tt_1v20_27c, its step fit now agreeing with the differential capacitor values.
+- The start-up bench measured settling against each waveform's own last value, so a start into a latched state would have passed (design review, case 22). No time is now taken unless the output common mode at the end of the last phase 1 is within 10 mV of the stage's VCMO node and the last tail current within 2% of its design value. The tail's design value is solved at each corner from a copy of the bias and OTA with their inputs at VCMI and the switched-capacitor feedback replaced by its DC equivalent, because the working tail runs from 7% under to 1% over the 1.2 mA of the mirror ratios. The run stops at 1.36 us, which covers the row's 1000 ns and three periods after it.
+- The first cut judged the common mode at the end of phase 2 and failed the stage at tt_1v20_27c: it ends phase 2 10.9 mV under VCMO there, 8.3 mV at ss_1v08_95c, 5.7 mV at ss_1v08_m40c and 8.7 mV at ff_1v32_m40c (startup bench, extracted array), while in phase 1, where the loop holds the shorted outputs, it sits 0.1 to 4.4 mV from VCMO (3.7 mV at tt_1v20_27c). A one-off run at tt_1v20_27c with the CMFB nodes saved splits the 10.5 mV into 5.3 mV of cmfb-to-vbp offset that the OTA's current balance needs and 5.2 mV that the switched capacitors gain in phase 2, most likely the charge of the 4/0.3 um CMFB switches. It is a common-mode offset that the next stage's own clamps take out, so the landing is judged in phase 1 and the phase-2 level is printed beside it. Balanced switches or larger Cs and Cm would reduce it; none was tried.
+- ngspice keeps a single Icarus simulation a process. A second d_cosim instance logs that its VVP simulation has already run, ends up with no ports, and ngspice reports it only as a warning. The thresholds bench therefore runs the dither LFSR and its search in one wrapper.
+- The threshold search comes within 0.06 mV of each threshold, where a decision at ss_1v08_m40c ends 954 to 967 ps after phic, after phi2 rises (Known hazards kept). The staircase's nearest step had been 0.69 mV away. The decision margin is therefore taken over the search's inputs at least 0.5 mV from their threshold, and the slowest decision of all is printed beside it.
 
 ## Input-referred noise (row input_noise)
 
