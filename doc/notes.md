@@ -34,7 +34,7 @@ Each entry is a design failure met while building the stage, with its cause and 
 - The 5.7 mV that remained outside plus and minus Vref/4 (subadc bench, tt_1v20_27c, no mismatch) did not move with equal output loads, with the comparator's inputs and outputs swapped, with ideal input switches, with an ideal reference drive (4.5 mV), without the lift units (6.4 mV), with reltol=1e-6 or with a 10 ps step, and no decision depended on the one before (one-off runs). The comparators fired two gates into the hold, when the bottom plates were still 27 mV above vss and had been 30 mV apart 50 ps earlier, having started from the two different input voltages. The comparators now fire four gates into the hold: 1.4 mV at tt_1v20_27c, 0.6 mV at ss_1v08_m40c and 1.8 mV at ff_1v32_m40c. The thresholds bench's decision margin at ss_1v08_m40c fell from 149.8 to 68.5 ps; its cause was not looked into.
 - In the CI run after the clock bench got its heavier loads, lower_threshold came out at -50.3 mV against 50 (worst of mean and 3 sigma; mean -9.8 mV, sigma 13.5 mV over 20 samples from seed 1, tt_1v20_27c), with the 5.7 mV above in the mean. With the four gates of hold the same bench gives a sigma of 11.9 mV (upper) and 11.8 mV (lower) and a worst of 38.4 and 38.8 mV (the clock generator's new devices change which random values the comparators draw, so the samples are not the same ones).
 - The lift units carry no signal, so a gate offset reaches the input at (6 Cu + parasitics) / 4 Cu, about 1.64 V/V. Three input units a side taken to vss in the hold and the fourth to vdd, through a PMOS on the complement of phih, give the gates the same starting level without them, at about 1.4 V/V: 8.3 and 9.8 mV sigma over 20 samples at tt_1v20_27c, and 10.2 to 12.1 mV with fast transistors at the crossings, against 17 to 19 mV with the lift units. It was not kept: with it the held operating point of the OTA, loop and noise benches failed at two to four of the four corners, and the bench could not be made to converge at every corner within the time given to it (see Benches). It is the first change to take up again.
-- Over 20 samples at tt_1v20_27c (seed 1, signoff sim) the closed-loop subadc bench gave the upper threshold a mean of -2.2 mV and a sigma of 15.8 mV (3 sigma -49.6 mV, met by 0.4 mV) and the lower -0.7 and 11.6 mV. On four of those samples the former bench, which repeated one steady input for each bisection step, read up to 3.1 mV closer to nominal, while without mismatch the two agree within 0.06 mV. In the new bench each comparator decides right after a conversion about 300 mV away on the other side, as in the stage, so with mismatch the threshold depends on the conversion before it. The cause in the comparator's reset or hold has not been found. It is the first thing to look at with the rail-switched units below.
+- Over 20 samples at tt_1v20_27c (seed 1, signoff sim) the closed-loop subadc bench gave the upper threshold a mean of -2.2 mV and a sigma of 15.8 mV (3 sigma -49.6 mV, met by 0.4 mV) and the lower -0.7 and 11.6 mV. On four of those samples the former bench, which repeated one steady input for each bisection step, read up to 3.1 mV closer to nominal, while without mismatch the two agree within 0.06 mV. In the new bench each comparator decides right after a conversion about 300 mV away on the other side, as in the stage, so with mismatch the threshold depends on the conversion before it. The cause in the comparator's reset or hold has not been found. It is the first thing to look at with the rail-switched units above.
 - The SR latch at the comparator outputs is replaced by buffers. Both outputs stay low until the decision and hold it until phic falls in phase 1, so a DAC plate stays at VCM until its decision arrives instead of starting towards the previous one.
 
 ## Clock generator
