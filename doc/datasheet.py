@@ -27,12 +27,14 @@ AMPLITUDE = 0.44563
 FIN = 1.9e6
 
 # VIEWS
-# The array is drawn and extracted, and every whole-stage transient simulates it so; the
-# block benches subadc and clockgen run the schematic alone, and the calibration rows run the model.
+# The array is drawn and extracted, and every whole-stage transient simulates it so, as do the
+# small-signal benches on the phase-2 network; the block benches subadc and clockgen run the
+# schematic alone, and the calibration rows run the model.
 VIEWS = {
     "stage_typ": "extracted array", "stage": "extracted array", "settling": "extracted array",
     "thresholds": "extracted array", "startup": "extracted array", "offset": "extracted array",
-    "capacitors": "extracted array", "ota": "extracted array", "loop": "extracted array", "noise": "extracted array",
+    "capacitors": "extracted array", "ota": "phase-2 network, extracted array",
+    "loop": "phase-2 network, extracted array", "noise": "phase-2 network, extracted array",
     "subadc": "schematic", "clockgen": "schematic", "calibration": "model", "model": "model against the extracted array",
     "logic": "RTL", "reset": "RTL", "flow": "RTL through the flow",
 }

@@ -110,7 +110,7 @@ rtl/calibration_cosim.sv wraps the logic for d_cosim in ngspice, with one input 
 | flow | the stock OpenROAD flow at 20 MHz, slow and fast Liberty, 5% derate |
 | calibration | Verilator, the logic around the stage model for 2^26 conversions, with the model's parameters from block benches at the corner and sample; DAC estimate error, SNDR and SFDR after calibration |
 
-The calibration bench's whole-stage run holds only the warm-up, the 12 step conversions that give the model its DAC-to-dither ratio and hold gain, and the idle conversion that gives the phase-2 network its held point. The model's comparator thresholds are therefore not measured there and are set to the design values, plus and minus Vref/4. The thresholds bench puts the transistors' thresholds 0.7 to 1.7 mV outside these values at the four corners (signoff sim of the thresholds bench, extracted array), far less than the stage's redundancy takes up.
+The calibration bench's whole-stage run holds only the warm-up, the 12 step conversions that give the model its DAC-to-dither ratio and hold gain. The model's comparator thresholds are therefore not measured there and are set to the design values, plus and minus Vref/4. The thresholds bench puts the transistors' thresholds 0.7 to 1.7 mV outside these values at the four corners (signoff sim of the thresholds bench, extracted array), far less than the stage's redundancy takes up.
 
 The logic bench's cases, each a run of one binary with its own parameter file from tests/cases:
 
