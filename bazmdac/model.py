@@ -277,10 +277,12 @@ def first_tap(values, gain_at_zero):
 
 
 # SIMULATION
-def simulate(folder, name, deck):
+def simulate(folder, name, deck, retry=None):
     """Runs one deck of benches/ at the corner in folder, with the corner's header and netlist.
 
-    Returns the log. Fails when ngspice fails or reports an error. Prints the run's CPU time.
+    Returns the log. Fails when ngspice fails or reports an error. Prints the run's CPU time. With
+    retry, a pair of option lines, a run that stops on 'timestep too small' is run once more with the
+    second line in place of the first, and the log says so.
     """
     folder = pathlib.Path(folder)
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -294,8 +296,21 @@ def simulate(folder, name, deck):
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
 
     body = (ROOT / "benches" / deck).read_text()
+    if retry is not None and body.count(retry[0] + "\n") != 1:
+        raise ValueError(f"{deck} has no single line '{retry[0]}' to tighten")
+    failed = run_deck(folder, name, header + f".include {netlist}\n" + body)
+    if failed and retry is not None and any("timestep too small" in line.lower() for line in failed):
+        print(f"# {name}: stopped on timestep too small; run again with '{retry[1]}'")
+        failed = run_deck(folder, name, header + f".include {netlist}\n" + body.replace(retry[0] + "\n", retry[1] + "\n"))
+    if failed:
+        raise RuntimeError(f"{name}: ngspice failed: {'; '.join(failed[:3])}")
+    return (folder / f"{name}.log").read_text()
+
+
+def run_deck(folder, name, text):
+    """One ngspice run of text in folder; returns the lines that show it failed, none when it ran."""
     path = folder / f"{name}.sp"
-    path.write_text(header + f".include {netlist}\n" + body)
+    path.write_text(text)
     # ngspice's notes go to stderr and would split the printed lines if both shared a file
     log, notes = folder / f"{name}.log", folder / f"{name}.err"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -305,12 +320,11 @@ def simulate(folder, name, deck):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"# {name}: ngspice {cpu:.1f} s of CPU")
-    text = log.read_text()
-    failed = [line for line in (text + notes.read_text()).splitlines()
-              if "timestep too small" in line or "aborted" in line.lower() or line.lower().startswith("error")]
-    if result.returncode != 0 or failed:
-        raise RuntimeError(f"{name}: ngspice failed (exit {result.returncode}): {'; '.join(failed[:3])}")
-    return text
+    failed = [line for line in (log.read_text() + notes.read_text()).splitlines()
+              if "timestep too small" in line.lower() or "aborted" in line.lower() or line.lower().startswith("error")]
+    if result.returncode != 0 and not failed:
+        failed = [f"exit {result.returncode}"]
+    return failed
 
 
 def extract(folder, noise=True, record=True):
@@ -336,7 +350,11 @@ def extract(folder, noise=True, record=True):
     # WHOLE STAGE
     conversions, parts = schedule(record)
     write_inputs(folder / "model_inputs.spi", conversions, supply)
-    log = simulate(folder, "model_stage", "model_stage.sp")
+    # At reltol=2e-3 one mismatch sample stopped on 'timestep too small' at vrefp as phase 2 started,
+    # and the same deck at 1e-3 ran through. reltol=2e-3 moved no held residue by more than 0.025 mV
+    # against 1e-3 (doc/notes.md, Simulation time), so such a stop is run again at 1e-3.
+    log = simulate(folder, "model_stage", "model_stage.sp",
+                   retry=(".option method=gear reltol=2e-3 klu", ".option method=gear reltol=1e-3 klu"))
     stage_record = waves.read(folder / "model_stage.txt", ["v(clk)", "v(dp)", "v(dm)", "v(p1)", "v(p2)", "v(p3)",
                                                             "v(s)", "v(ph2)", "held", "vin"])
     measured = read_conversions(stage_record, len(conversions), supply)

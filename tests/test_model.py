@@ -1,4 +1,5 @@
 import math
+import os
 import pathlib
 import subprocess
 
@@ -278,3 +279,48 @@ def test_model_without_parameter_file_fails(tmp_path):
     short = tmp_path / "short.txt"
     short.write_text((CASES / "model_nominal.txt").read_text().replace("offset 0\n", ""))
     assert run_model(tmp_path, short, ideal_rows()) is None
+
+
+# SIMULATION RETRY
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice stand-in that stops on 'timestep too small' unless the deck runs at reltol=1e-3."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      "if grep -q 'reltol=1e-3' \"$2\"; then echo ran; exit 0; fi\n"
+                      "echo 'doAnalyses: TRAN:  Timestep too small; time = 5.26e-07' >&2\n"
+                      "echo 'tran simulation(s) aborted' >&2\n"
+                      "exit 1\n")
+    script.chmod(0o755)
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    run = tmp_path / "run"
+    run.mkdir()
+    return run
+
+
+RETRY = (".option method=gear reltol=2e-3 klu", ".option method=gear reltol=1e-3 klu")
+
+
+def test_timestep_stop_is_run_again_tighter(fake_ngspice, capsys):
+    log = model.simulate(fake_ngspice, "model_stage", "model_stage.sp", retry=RETRY)
+    assert log.strip() == "ran"
+    assert "reltol=1e-3" in (fake_ngspice / "model_stage.sp").read_text()
+    assert "run again" in capsys.readouterr().out
+
+
+def test_timestep_stop_without_retry_fails(fake_ngspice):
+    with pytest.raises(RuntimeError, match="imestep too small"):
+        model.simulate(fake_ngspice, "model_stage", "model_stage.sp")
+
+
+def test_retry_line_missing_from_the_deck_fails(fake_ngspice):
+    with pytest.raises(ValueError):
+        model.simulate(fake_ngspice, "model_stage", "model_stage.sp", retry=(".option nothing", ".option other"))

@@ -25,7 +25,7 @@ with Vref = 0.6 V (VREFP 0.9 V, VREFN 0.3 V), q = dp - dm, and thresholds at plu
 
 ## Results
 
-The figures come from ngspice and, for the rows marked model, from the real-number model in Verilator with its parameters taken from block benches at the same corner and sample. The stage benches, the small-signal benches (ota, loop, noise) and the model's block benches simulate the capacitor array and its switches extracted from the layout (layout/array.tcl, capacitances only) and the rest of the stage (OTA, bias, sub-ADC, clock generator, decoder, bootstraps) as hand-written schematic with wire estimates; this view is called extracted array below. The block benches subadc and clockgen are schematic alone. Each figure names its bench, run with `signoff sim signoff/bazmdac.toml BENCH --corner CORNER`; all of them come from one `signoff run signoff/bazmdac.toml` inside `bash .ci/run` on a clean clone (2026-12-21, 30.9 minutes on 8 cores; two earlier runs of the same benches gave the same figures). Transient benches are noiseless, so the SINAD figures carry no circuit noise. The noise row is an estimate from .noise and the sampled kT C, and the calibration adds that estimate to the model as Gaussian noise.
+The figures come from ngspice and, for the rows marked model, from the real-number model in Verilator with its parameters taken from block benches at the same corner and sample. The stage benches and the model's block benches simulate the capacitor array and its switches extracted from the layout (layout/array.tcl, capacitances only) and the rest of the stage (OTA, bias, sub-ADC, clock generator, decoder, bootstraps) as hand-written schematic with wire estimates; this view is called extracted array below. The small-signal benches (ota, loop, noise) simulate the phase-2 network alone in the same view: bias, OTA, array, bootstraps and the next stage's input network, with the phase and plate lines driven by copies of the clock generator's and decoder's last gates (phase-2 network below). The block benches subadc and clockgen are schematic alone. Each figure names its bench, run with `signoff sim signoff/bazmdac.toml BENCH --corner CORNER`; all of them come from one `signoff run signoff/bazmdac.toml` inside `bash .ci/run` on a clean clone (2026-12-21, 30.9 minutes on 8 cores; two earlier runs of the same benches gave the same figures). Transient benches are noiseless, so the SINAD figures carry no circuit noise. The noise row is an estimate from .noise and the sampled kT C, and the calibration adds that estimate to the model as Gaussian noise.
 
 | row | limit | tt_1v20_27c | ss_1v08_95c | ss_1v08_m40c | ff_1v32_m40c | view | bench |
 |---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ Every binding row is met. The mismatch rows draw from seed 1 at tt_1v20_27c only
 
 The noise row adds the charge frozen on the summing nodes (kT times the capacitance on M, read by AC at 1 MHz in phase 1) to the .noise of the phase-2 loop read at the next stage's held sample behind its bootstrapped switch, from 1 kHz to 10 GHz, with the next stage's own devices taken out.
 
-The model bench runs 16 whole-stage conversions after 12 at fixed inputs that give the model its DAC-to-dither step ratio (design review, case 12), with samples 1 mV apart around the upper threshold, and feeds the transistors' own decisions into the model (case 3). The calibration bench runs the model with the logic for 2^26 conversions of the 1.9 MHz, -1 dBFS sine, then reads SNDR and SFDR from a coherent record of 16384 corrected codes; before calibration, with nominal weights, the same record gives 56.0 dB of SNDR at tt_1v20_27c. The DAC estimate ratio is |delta estimate - delta| over the larger of 0.1 |delta| and 3e-4, with delta from the array's own capacitor bench at the same corner and sample.
+The model bench runs 16 whole-stage conversions after 2 of warm-up and 12 at fixed inputs that give the model its DAC-to-dither step ratio (design review, case 12), with samples 1 mV apart around the upper threshold, and feeds the transistors' own decisions into the model (case 3). The calibration bench takes its model's parameters from the capacitor bench, the 12 step conversions, the switches and the phase-2 network at the corner and sample, with the comparator thresholds at their design values, and runs the model with the logic for 2^26 conversions of the 1.9 MHz, -1 dBFS sine, then reads SNDR and SFDR from a coherent record of 16384 corrected codes; before calibration, with nominal weights, the same record gives 56.0 dB of SNDR at tt_1v20_27c. The DAC estimate ratio is |delta estimate - delta| over the larger of 0.1 |delta| and 3e-4, with delta from the array's own capacitor bench at the same corner and sample.
 
 The array's own configuration (signoff/array.toml, `signoff run signoff/array.toml`) runs DRC, LVS and capacitance extraction of the drawn array and holds one row, the extracted mean DAC capacitor over 15 times the mean dither capacitor:
 
@@ -140,11 +140,11 @@ Each conversion n runs from one CLK rise to the next. The table fixes which bits
 | the backend registers dp and dm of conversion n | fall of ph2, with the residue |
 | the logic pairs code n with | the p and s it launched at the CLK fall before conversion n, and reads code n with its dp and dm at the CLK rise of conversion n + 1 |
 
-The stage benches read p and s at the logic's outputs just before the CLK rise that samples conversion n, and the code from the next stage's held sample, so a bit applied one cycle late breaks the fitted SINAD. The thresholds bench prints the margin between the slowest decision of its staircase and phi2's rise (row decision_margin).
+The stage benches read p and s at the logic's outputs just before the CLK rise that samples conversion n, and the code from the next stage's held sample, so a bit applied one cycle late breaks the fitted SINAD. The thresholds bench prints the margin between phi2's rise and the slowest decision of its search among inputs at least 0.5 mV from their threshold (row decision_margin), and the slowest decision of all beside it.
 
 ## Sign-off
 
-`signoff/bazmdac.toml` includes the locked limits (`signoff/bazmdac.limits.toml`, an unedited copy), lists the leaf cells and gives the array its layout key, so every stage bench simulates the array extracted; the decks include the levels above the leaf cells (`cells/subadc.spice`, `cells/stage.spice`). Besides the rows of the specification it holds the project's own rows: the clock edge order, the largest bootstrap voltage, the small-residue settling, the peak residue at 0 dBFS with full dither, the OTA offset over mismatch, the three capacitor ratios over mismatch (delta, the DAC to dither ratio and the Cx to DAC ratio), both sub-ADC thresholds as the whole stage sees them and the decision margin.
+`signoff/bazmdac.toml` includes the locked limits (`signoff/bazmdac.limits.toml`, an unedited copy), lists the leaf cells and gives the array its layout key, so every stage bench simulates the array extracted; the decks include the levels above the leaf cells (`cells/subadc.spice`, `cells/stage.spice`). Besides the rows of the specification it holds the project's own rows: the clock edge order, the largest bootstrap voltage, the small-residue settling, the peak residue at 0 dBFS with full dither, the OTA offset over mismatch, the three capacitor ratios over mismatch (delta, the DAC to dither ratio and the Cx to DAC ratio), both sub-ADC thresholds as the whole stage sees them, the decision margin, and the model's agreement at tt_1v20_27c alone (model_agreement_typical, the same run as model_agreement there, which the planted fault dac_choice fails so that its run costs one corner).
 
 The model, calibration, logic, reset and flow benches are command benches. The model and calibration benches (benches/model_bench.py, benches/calibration.py) run their block benches at the corner and sample through signoff's header and netlist into their own run folder (bazmdac/model.py), then the Verilator binaries that `make model` built. The logic, reset and flow benches simulate no corner and hold their rows at tt_1v20_27c.
 
@@ -153,7 +153,7 @@ Four planted faults must each fail their row:
 | fault | slip | must fail |
 |---|---|---|
 | late_handover | ph2 taken from phi2b instead of the early chain (clock generator) | clock_order |
-| dac_choice | the latched s instead of its complement on the CD- drive (decoder), so both DAC capacitors serve when s = 1 | model_agreement |
+| dac_choice | the latched s instead of its complement on the CD- drive (decoder), so both DAC capacitors serve when s = 1 | model_agreement_typical |
 | code_paired_late | each code paired with the bits of the conversion before it (calibration logic) | logic_bench |
 | dither_on_dac | the first dither unit of the middle row drawn as a CD+ unit (array layout, signoff/array.toml) | LVS |
 
@@ -161,7 +161,7 @@ Four planted faults must each fail their row:
 
 In the run above both configurations ended with SIGNOFF PASS, every planted fault failing its row.
 
-Every row not met and every part not built yet stands in signoff/pending with its reason, and doc/notes.md keeps the analysis of each miss. What stands there now are the three misses at the crossings outside the sign-off corners.
+Every row not met and every part not built yet stands in signoff/pending with its reason, and doc/notes.md keeps the analysis of each miss. What stands there now are the three misses at the crossings outside the sign-off corners and the two parts of the design review that come with the stage's whole range (over-range calibration windows and device stress beyond full scale).
 
 ## Run times
 
