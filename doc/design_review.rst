@@ -130,8 +130,8 @@ The plan went through two reviews that worked from the specification and the pla
    * - 24
      - A clean-clone run on a second machine of the same kind took 72 minutes and 436 core-minutes and failed, because the 200-conversion record ran past its 40-minute time-out at 12.3 s a clock period. Machines of the kind differ by 2 to 2.6 times, and a CI machine may have 2 cores.
      - critical
-     - TIMEFIX
-     - TIMERUN
+     - Every time-out is three times the longest run on the slower machines. Outside the two function records the benches simulate less: the small-signal benches solve the phase-2 network alone, the thresholds and subadc benches search by bisection in bench logic within one run, the model's whole-stage run holds only the conversions it fits or compares and the calibration's only its steps, the planted fault dac_choice runs one corner, and the offset and start-up benches run shorter. The stage decks solve with KLU, 0.93 of the CPU time a period. Every looser truncation tolerance moved the next stage's held sample by more than a sixth of a 13-bit step, so the period is not cheaper than that, and the whole run stays over its budget.
+     - README, Run times (periods and CPU time of each bench, the run's core-minutes and wall time, seconds a period and the side-by-side ratio); project row ``model_agreement_typical``; listed in signoff/pending (``run_budget``)
    * - 25
      - With fast transistors the sub-ADC thresholds reach 63.6 mV and -62.5 mV at 3 sigma over 20 samples, and the rail-switched comparator units that would help were dropped only because the small-signal benches' held operating point, which solved the whole stage, then failed.
      - major
