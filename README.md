@@ -25,58 +25,59 @@ with Vref = 0.6 V (VREFP 0.9 V, VREFN 0.3 V), q = dp - dm, and thresholds at plu
 
 ## Results
 
-The figures come from ngspice and, for the rows marked model, from the real-number model in Verilator with its parameters taken from block benches at the same corner and sample. The stage benches and the model's block benches simulate the capacitor array and its switches extracted from the layout (layout/array.tcl, capacitances only) and the rest of the stage (OTA, bias, sub-ADC, clock generator, decoder, bootstraps) as hand-written schematic with wire estimates; this view is called extracted array below. The small-signal benches (ota, loop, noise) simulate the phase-2 network alone in the same view: bias, OTA, array, bootstraps and the next stage's input network, with the phase and plate lines driven by copies of the clock generator's and decoder's last gates (phase-2 network below). The block benches subadc and clockgen are schematic alone. Each figure names its bench, run with `signoff sim signoff/bazmdac.toml BENCH --corner CORNER`; all of them come from one `signoff run signoff/bazmdac.toml` inside `bash .ci/run` on a clean clone (2026-12-21, 30.9 minutes on 8 cores; two earlier runs of the same benches gave the same figures). Transient benches are noiseless, so the SINAD figures carry no circuit noise. The noise row is an estimate from .noise and the sampled kT C, and the calibration adds that estimate to the model as Gaussian noise.
+The figures come from ngspice and, for the rows marked model, from the real-number model in Verilator with its parameters taken from block benches at the same corner and sample. The stage benches and the model's block benches simulate the capacitor array and its switches extracted from the layout (layout/array.tcl, capacitances only) and the rest of the stage (OTA, bias, sub-ADC, clock generator, decoder, bootstraps) as hand-written schematic with wire estimates; this view is called extracted array below. The small-signal benches (ota, loop, noise) simulate the phase-2 network alone in the same view: bias, OTA, array, bootstraps and the next stage's input network, with the phase and plate lines driven by copies of the clock generator's and decoder's last gates (phase-2 network below). The block benches subadc and clockgen are schematic alone. Each figure names its bench, run with `signoff sim signoff/bazmdac.toml BENCH --corner CORNER`; all of them come from one `signoff run signoff/bazmdac.toml` inside `bash .ci/run` on a clean clone of a9ddcd5 (2026-12-21, 47.5 minutes on 8 cores; see Run times). Transient benches are noiseless, so the SINAD figures carry no circuit noise. The noise row is an estimate from .noise and the sampled kT C, and the calibration adds that estimate to the model as Gaussian noise.
 
 | row | limit | tt_1v20_27c | ss_1v08_95c | ss_1v08_m40c | ff_1v32_m40c | view | bench |
 |---|---|---|---|---|---|---|---|
-| SINAD, 200 conversions (function_typ) | >= 61 dB | 83.2 |  |  |  | extracted array | stage_typ |
+| SINAD, 200 conversions (function_typ) | >= 61 dB | 83.1 |  |  |  | extracted array | stage_typ |
 | SINAD, 64 conversions (function) | >= 61 dB | 82.6 | 83.4 | 82.2 | 83.5 | extracted array | stage |
 | power at 20 MS/s (power) | <= 5 mW | 2.94 |  |  |  | extracted array | stage_typ |
-| settling error, full-scale step with full dither (settling_error) | <= 0.1 % | 0.0007 | 0.0025 | 0.0052 | 0.0038 | extracted array | settling |
-| phase margin, phase-2 loop (phase_margin) | >= 60 deg | 85.1 | 87.6 | 98.3 | 84.1 | extracted array | loop |
-| common-mode phase margin (cm_phase_margin) | >= 45 deg | 55.9 | 54.1 | 58.9 | 57.2 | extracted array | loop |
-| OTA DC gain (dc_gain) | >= 60 dB | 71.5 | 65.7 | 72.0 | 75.7 | extracted array | ota |
-| input-referred noise, estimate (input_noise) | <= 200 uVrms | 173.8 | 177.8 | 141.4 | 169.2 | extracted array | noise |
+| settling error, full-scale step with full dither (settling_error) | <= 0.1 % | 0.0008 | 0.0025 | 0.0053 | 0.0038 | extracted array | settling |
+| phase margin, phase-2 loop (phase_margin) | >= 60 deg | 85.0 | 87.5 | 98.2 | 83.9 | phase-2 network | loop |
+| common-mode phase margin (cm_phase_margin) | >= 45 deg | 55.9 | 54.1 | 59.0 | 57.3 | phase-2 network | loop |
+| OTA DC gain (dc_gain) | >= 60 dB | 71.5 | 65.6 | 72.0 | 75.7 | phase-2 network | ota |
+| input-referred noise, estimate (input_noise) | <= 200 uVrms | 172.7 | 177.8 | 143.8 | 168.0 | phase-2 network | noise |
 | start-up time (startup) | <= 1000 ns | 149.1 | 299.1 | 399.1 | 199.1 | extracted array | startup |
-| upper threshold error, mean -+ 3 sigma of 20 samples (upper_threshold) | within 50 mV | -32.8 / +38.4 |  |  |  | schematic | subadc |
-| lower threshold error, mean -+ 3 sigma of 20 samples (lower_threshold) | within 50 mV | -31.9 / +38.8 |  |  |  | schematic | subadc |
-| model residue against the transistors (model_agreement) | <= 0.2 % FS | 0.0207 | 0.0160 | 0.0225 | 0.0169 | extracted array and model | model |
-| DAC mismatch estimate error ratio (dac_estimate) | <= 1 | 0.261 | 0.261 | 0.261 | 0.302 | model | calibration |
-| DAC mismatch estimate error ratio, worst of 8 mismatch samples (dac_estimate_mismatch) | <= 1 | 0.363 |  |  |  | model | calibration |
-| SNDR after calibration, -1 dBFS (sndr) | >= 61 dB | 64.7 | 64.6 | 66.2 | 64.8 | model | calibration |
-| SFDR after calibration (sfdr, stretch) | >= 72 dB | 80.6 | 83.0 | 80.3 | 80.4 | model | calibration |
-| first delayed-tap estimate error (dither_tap, stretch, not met) | <= 20 % | 30.9 | 35.4 | 35.9 | 27.4 | model | calibration |
-| SNDR after calibration, worst of 8 mismatch samples (sndr_mismatch, stretch) | >= 61 dB | 64.5 |  |  |  | model | calibration |
+| upper threshold error, mean -+ 3 sigma of 20 samples (upper_threshold) | within 50 mV | -34.8 / +40.7 |  |  |  | schematic | subadc |
+| lower threshold error, mean -+ 3 sigma of 20 samples (lower_threshold) | within 50 mV | -34.4 / +41.6 |  |  |  | schematic | subadc |
+| model residue against the transistors (model_agreement) | <= 0.2 % FS | 0.0065 | 0.0106 | 0.0137 | 0.0049 | extracted array and model | model |
+| DAC mismatch estimate error ratio (dac_estimate) | <= 1 | 0.264 | 0.262 | 0.264 | 0.262 | model | calibration |
+| DAC mismatch estimate error ratio, worst of 8 mismatch samples (dac_estimate_mismatch) | <= 1 | 0.271 |  |  |  | model | calibration |
+| SNDR after calibration, -1 dBFS (sndr) | >= 61 dB | 64.8 | 64.7 | 66.2 | 65.0 | model | calibration |
+| SFDR after calibration (sfdr, stretch) | >= 72 dB | 80.8 | 84.3 | 80.7 | 80.5 | model | calibration |
+| first delayed-tap estimate error (dither_tap, stretch, not met) | <= 20 % | 36.7 | 36.7 | 36.1 | 36.7 | model | calibration |
+| SNDR after calibration, worst of 8 mismatch samples (sndr_mismatch, stretch) | >= 61 dB | 64.6 |  |  |  | model | calibration |
 | failures of the logic bench (logic_bench) | 0 | 0 |  |  |  | RTL and model | logic |
 | outputs unknown after reset, Icarus (logic_reset) | 0 | 0 |  |  |  | RTL | reset |
 | routing violations, stock OpenROAD flow (flow_violations) | 0 | 0 |  |  |  | routed logic | flow |
 | worst setup slack, slow and fast libraries, 5% derate (flow_setup) | >= 0 ns | 13.61 |  |  |  | routed logic | flow |
 | worst hold slack, slow and fast libraries, 5% derate (flow_hold) | >= 0 ns | 0.153 |  |  |  | routed logic | flow |
-| upper threshold in the whole stage (stage_upper_threshold, project) | within 50 mV | +3 | +3 | +3 | +3 | extracted array | thresholds |
-| lower threshold in the whole stage (stage_lower_threshold, project) | within 50 mV | -3 | -3 | -3 | -3 | extracted array | thresholds |
-| slowest decision before phi2 (decision_margin, project) | >= 0 ps | 247.2 | 318.6 | 68.5 | 181.3 | extracted array | thresholds |
+| upper threshold in the whole stage (stage_upper_threshold, project) | within 50 mV | +1.44 | +1.06 | +0.56 | +1.69 | extracted array | thresholds |
+| lower threshold in the whole stage (stage_lower_threshold, project) | within 50 mV | -1.44 | -1.06 | -0.56 | -1.69 | extracted array | thresholds |
+| slowest decision 0.5 mV or more from its threshold before phi2 (decision_margin, project) | >= 0 ps | 232.4 | 299.3 | 69.8 | 178.6 | extracted array | thresholds |
 | clock edge-order margin (clock_order, project) | >= 0 ps | 60.9 | 101.6 | 103.5 | 38.9 | schematic | clockgen |
 | largest bootstrap voltage (bootstrap_stress, project) | <= 1.65 V | 1.39 | 1.35 | 1.41 | 1.40 | extracted array | settling |
 | settling error, residues near +-0.1 V after a full-scale one (small_settling, project) | <= 0.1 % | 0.0011 | 0.0025 | 0.0040 | 0.0087 | extracted array | settling |
 | peak residue at 0 dBFS, full dither (peak_residue, project) | <= 1 Vref | 0.862 | 0.861 | 0.863 | 0.862 | extracted array | settling |
-| OTA offset, mean -+ 3 sigma of 8 samples (ota_offset, project) | within 5 mV | -2.11 / +2.51 |  |  |  | extracted array | offset |
-| delta, mean -+ 3 sigma of 20 samples (dac_delta, project) | within 0.1 % | -0.061 / +0.060 |  |  |  | extracted array alone | capacitors |
-| DAC to dither ratio error, mean -+ 3 sigma of 20 samples (dac_dither_ratio, project) | within 0.3 % | -0.162 / +0.190 |  |  |  | extracted array alone | capacitors |
-| Cx to DAC ratio error, mean -+ 3 sigma of 20 samples (input_dac_ratio, project) | within 0.15 % | -0.108 / +0.079 |  |  |  | extracted array alone | capacitors |
+| model residue against the transistors at typical (model_agreement_typical, project) | <= 0.2 % FS | 0.0065 |  |  |  | extracted array and model | model |
+| OTA offset, mean -+ 3 sigma of 8 samples (ota_offset, project) | within 5 mV | -2.11 / +2.52 |  |  |  | extracted array | offset |
+| delta, mean -+ 3 sigma of 20 samples (dac_delta, project) | within 0.1 % | -0.070 / +0.051 |  |  |  | extracted array alone | capacitors |
+| DAC to dither ratio error, mean -+ 3 sigma of 20 samples (dac_dither_ratio, project) | within 0.3 % | -0.143 / +0.209 |  |  |  | extracted array alone | capacitors |
+| Cx to DAC ratio error, mean -+ 3 sigma of 20 samples (input_dac_ratio, project) | within 0.15 % | -0.098 / +0.088 |  |  |  | extracted array alone | capacitors |
 
-Every binding row is met. The mismatch rows draw from seed 1 at tt_1v20_27c only; the three other corners of a mismatch row are not run. Stretch rows gate nothing: SFDR after calibration is met, and the first delayed-tap estimate is not (27.4 to 35.9% against 20%). Every capacitor is reset for 24 ns, so the model's tap is at most 1e-8 of the dither weight at three corners and 3.7e-6 at ss_1v08_m40c, while the estimate over 2^26 conversions spreads by about 3.6e-4 of it. The bench divides the error by the larger of the tap and three times that spread, so for a zero tap it prints the estimate's own scatter, about 27% on average (design review, case 8; doc/notes.md, Calibration). The logic applied no tap in any of these runs.
+Every binding row is met. The mismatch rows draw from seed 1 at tt_1v20_27c only; the three other corners of a mismatch row are not run. Stretch rows gate nothing: SFDR after calibration is met, and the first delayed-tap estimate is not (36.1 to 36.7% against 20%). Every capacitor is reset for 24 ns, so the model's tap is at most 1.5e-8 of the dither weight at three corners and 6.4e-6 at ss_1v08_m40c, while the estimate over 2^26 conversions spreads by about 3.6e-4 of it. The bench divides the error by the larger of the tap and three times that spread, so for a zero tap it prints the estimate's own scatter, 27 to 37% in the runs so far (design review, case 8; doc/notes.md, Calibration). The logic applied no tap in any of these runs.
 
-The noise row adds the charge frozen on the summing nodes (kT times the capacitance on M, read by AC at 1 MHz in phase 1) to the .noise of the phase-2 loop read at the next stage's held sample behind its bootstrapped switch, from 1 kHz to 10 GHz, with the next stage's own devices taken out.
+The noise row adds the charge frozen on the summing nodes (kT times the capacitance on M, read by AC at 1 MHz in phase 1 with the outputs at their phase-1 common mode) to the .noise of the phase-2 loop read at the next stage's held sample behind its bootstrapped switch, from 1 kHz to 10 GHz, with the next stage's own devices taken out.
 
-The model bench runs 16 whole-stage conversions after 2 of warm-up and 12 at fixed inputs that give the model its DAC-to-dither step ratio (design review, case 12), with samples 1 mV apart around the upper threshold, and feeds the transistors' own decisions into the model (case 3). The calibration bench takes its model's parameters from the capacitor bench, the 12 step conversions, the switches and the phase-2 network at the corner and sample, with the comparator thresholds at their design values, and runs the model with the logic for 2^26 conversions of the 1.9 MHz, -1 dBFS sine, then reads SNDR and SFDR from a coherent record of 16384 corrected codes; before calibration, with nominal weights, the same record gives 56.0 dB of SNDR at tt_1v20_27c. The DAC estimate ratio is |delta estimate - delta| over the larger of 0.1 |delta| and 3e-4, with delta from the array's own capacitor bench at the same corner and sample.
+The model bench runs 16 whole-stage conversions after 2 of warm-up and 12 at fixed inputs that give the model its DAC-to-dither step ratio (design review, case 12), with samples 1 mV apart around the upper threshold, and feeds the transistors' own decisions into the model (case 3). The calibration bench takes its model's parameters from the capacitor bench, the 12 step conversions, the switches and the phase-2 network at the corner and sample, with the comparator thresholds at their design values, and runs the model with the logic for 2^26 conversions of the 1.9 MHz, -1 dBFS sine, then reads SNDR and SFDR from a coherent record of 16384 corrected codes; before calibration, with nominal weights, the same record gives 55.8 dB of SNDR at tt_1v20_27c. The DAC estimate ratio is |delta estimate - delta| over the larger of 0.1 |delta| and 3e-4, with delta from the array's own capacitor bench at the same corner and sample.
 
 The array's own configuration (signoff/array.toml, `signoff run signoff/array.toml`) runs DRC, LVS and capacitance extraction of the drawn array and holds one row, the extracted mean DAC capacitor over 15 times the mean dither capacitor:
 
 | row | limit | tt_1v20_27c | ss_1v08_95c | ff_1v32_m40c | view |
 |---|---|---|---|---|---|
-| extracted mean DAC capacitor over 15 times the mean dither capacitor, error (dac_dither_drawn) | within 0.1 % | 0.00057 | 0.00015 | 0.00072 | extracted, no mismatch |
+| extracted mean DAC capacitor over 15 times the mean dither capacitor, error (dac_dither_drawn) | within 0.1 % | 0.0189 | 0.0174 | 0.0210 | extracted, no mismatch |
 
-DRC and LVS of the array are clean in the same run, and its planted fault fails LVS as it must. The array with its switches measures 135.5 x 186.1 um, 25,210 um2 (reported by layout/array.tcl and by signoff as array.area_um2).
+The capacitor bench drives the negative plates in antiphase and reads the differential charge, so the couplings from the other half count with their sign; with both halves driven in phase the same row read 0.0006% (doc/notes.md, Benches). DRC and LVS of the array are clean in the same run, and its planted fault fails LVS as it must. The array with its switches measures 135.5 x 186.1 um, 25,210 um2 (reported by layout/array.tcl and by signoff as array.area_um2).
 
 ![array layout](doc/array.png)
 
@@ -165,7 +166,31 @@ Every row not met and every part not built yet stands in signoff/pending with it
 
 ## Run times
 
-A whole `bash .ci/run` on a clean clone of 42898a4, after which only this file changed, took 30.9 minutes of wall time on this 8-core machine and 189 core-minutes (11289 s of user and 66 s of system time, from /usr/bin/time around the whole run). Two runs before it, on commits that differ only in comments and documents, took 27.1 minutes with 168 and with 172 core-minutes and gave the same figures, so the CPU time varies by about a tenth with the load of the machine. The aim is about 180 core-minutes, which keeps a 2-core machine within its 120 minutes; the last run sits 5% over it, and a 2-core machine should take about 100 minutes. The 200-conversion record (stage_typ at tt_1v20_27c) ran 16.2 minutes of one core in the second run for 209 clock periods, 8 of them warm-up and one after the last, with gear integration at reltol=2e-3 (doc/notes.md, Simulation time). The other long parts are the calibration bench, about 1.9 minutes of one core a run (a whole-stage run of 33 conversions, the held phase-2 network and 2^26 conversions of the model with the logic in Verilator) at four corners and 8 samples, the four 64-conversion stage records, the thresholds staircases, the small-signal benches, the model bench and its planted fault at four corners each, and the flow bench, about 10 core-minutes with NUM_CORES=2. The subadc bench takes about 75 s of one core a mismatch sample. `make cal` on a fresh clone, its builds included, took 5.8 minutes and 5.9 core-minutes.
+Machines of this kind differ in speed by up to 2.6 times, so a run's CPU time is given with the machine's seconds a whole-stage clock period. The clean-clone `bash .ci/run` of a9ddcd5 (after it only documents, signoff/pending and three time-outs changed) took 47.5 minutes of wall time on this 8-core machine and 248 core-minutes (14720 s of user and 141 s of system time, from /usr/bin/time around the whole run), with SIGNOFF PASS for both configurations. Its stage bench at tt_1v20_27c ran 73 periods in 772 s, 10.5 s a period. The stage deck of 55ad08d, run beside today's on this machine while a whole signoff run loaded it, took 811 s of user time against 751 s, 11.1 against 10.3 s a period, a ratio of 0.93. The slower machines of the kind took 12.3 s a period with that deck, so they are about a tenth slower than this one.
+
+The time per period fell by 7%, from KLU alone, against the 0.6 we aimed at. Every looser truncation tolerance, and the trapezoidal rule, moved the next stage's held sample by more than a sixth of a 13-bit step, so the function records keep their integration settings (doc/notes.md, Simulation time, gives every setting tried with its figures). The other benches were cut instead:
+
+| bench | runs | whole-stage periods a run | periods | CPU minutes |
+|---|---|---|---|---|
+| stage_typ | 1 | 209 | 209 | 36.5 |
+| stage | 4 corners | 73 | 292 | 52.5 |
+| settling | 4 corners | 12, then 8 of 225 ns | 80 | 11.8 |
+| thresholds | 4 corners | 22 | 88 | 17.9 |
+| startup | 4 corners | 27 | 108 | 12.5 |
+| offset | 8 samples | 6.4 | 51 | 5.9 |
+| model | 4 corners | 30 | 120 | 12.9 |
+| calibration | 4 corners, 8 samples | 14 | 182 | 40.2 |
+| ota, loop, noise | 12 | none (one period of the phase-2 network) | 0 | 3.1 |
+| subadc | 20 samples | none (22 periods of the sub-ADC alone) | 0 | 16.2 |
+| clockgen, capacitors, logic, reset | | none | 0 | 3.1 |
+| planted faults | 3 | 30 (dac_choice at tt_1v20_27c) | 30 | 2.7 |
+| flow | 1 | none | 0 | 18.6 of wall time, two threads |
+
+CPU minutes are each bench's wall time summed over its runs, which the machine's eight jobs at a time kept close to one core a run. The calibration's 182 periods include one rerun: its sample 8 stopped on 'timestep too small' at reltol=2e-3 and ran through at 1e-3, as the extraction allows (doc/notes.md, Simulation time). Outside the two function records the whole-stage benches simulate 659 periods, and their CPU time, the calibration's 2^26-conversion model runs and networks left out, is that of about 475 periods of the stage bench.
+
+The budget is about 200 core-minutes on the slower machines of the kind, which 2 cores finish inside CI's 120 minutes. This run would take about 275 core-minutes there, so a 2-core machine of that speed would need about 140 minutes, and one of this machine's speed about 125. The budget is not met, and stands in signoff/pending (run_budget). The two function records, which are kept as they are, take 89 of the 248 core-minutes. Every `minutes` in the configurations is at least three times the longest run of its bench scaled to the slower machines (stage_typ 125 minutes against 36.5 here, stage 50 against 13.7, calibration 40 against 10.9). That longest calibration run is mismatch sample 4, whose phase-2 network failed gmin and source stepping at one operating point and found it by the transient operating point, in 505 s of CPU against 13 to 24 s for the other runs.
+
+`make cal` on a fresh clone, its builds included, took 5.8 minutes and 5.9 core-minutes. That was measured on the faster machine of the previous clean-clone runs (4.7 to 6.6 s a period).
 
 ## Layout of the repository
 

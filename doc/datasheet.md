@@ -12,24 +12,24 @@ Least, typical and greatest are taken over the four corners (tt_1v20_27c, ss_1v0
 
 | row | limit | least | typical | greatest | unit | mismatch, mean +- 3 sigma | view | bench | status |
 |---|---|---|---|---|---|---|---|---|---|
-| settling_error | <= 0.1 | 0.0007 | 0.0007 | 0.0052 | % |  | extracted array | settling | met |
-| phase_margin | >= 60 | 84.06 | 85.13 | 98.27 | deg |  | extracted array | loop | met |
-| dc_gain | >= 60 | 65.65 | 71.52 | 75.68 | dB |  | extracted array | ota | met |
-| input_noise | <= 200 | 141.4 | 173.8 | 177.8 | uVrms |  | extracted array | noise | met |
-| dac_estimate | <= 1 | 0.2609 | 0.2609 | 0.3016 |  |  | model | calibration | met |
-| dac_estimate_mismatch | <= 1 |  |  |  |  | 0.3374 +- 0.05326 (8 samples) | model | calibration | met |
-| sndr | >= 61 | 64.63 | 64.7 | 66.24 | dB |  | model | calibration | met |
+| settling_error | <= 0.1 | 0.0008 | 0.0008 | 0.0053 | % |  | extracted array | settling | met |
+| phase_margin | >= 60 | 83.94 | 84.96 | 98.21 | deg |  | phase-2 network, extracted array | loop | met |
+| dc_gain | >= 60 | 65.62 | 71.51 | 75.68 | dB |  | phase-2 network, extracted array | ota | met |
+| input_noise | <= 200 | 143.8 | 172.7 | 177.8 | uVrms |  | phase-2 network, extracted array | noise | met |
+| dac_estimate | <= 1 | 0.262 | 0.2638 | 0.2638 |  |  | model | calibration | met |
+| dac_estimate_mismatch | <= 1 |  |  |  |  | 0.2621 +- 0.01802 (8 samples) | model | calibration | met |
+| sndr | >= 61 | 64.7 | 64.77 | 66.18 | dB |  | model | calibration | met |
 | power | <= 5 | 2.943 | 2.943 | 2.943 | mW |  | extracted array | stage_typ | met |
-| sfdr (stretch) | >= 72 | 80.3 | 80.6 | 83.03 | dB |  | model | calibration | met (stretch) |
-| dither_tap (stretch) | <= 20 | 27.4 | 30.9 | 35.9 | % |  | model | calibration | missed (stretch) |
-| sndr_mismatch (stretch) | >= 61 |  |  |  | dB | 64.81 +- 0.6118 (8 samples) | model | calibration | met (stretch) |
-| function_typ | >= 61 | 83.19 | 83.19 | 83.19 | dB |  | extracted array | stage_typ | met |
+| sfdr (stretch) | >= 72 | 80.49 | 80.84 | 84.31 | dB |  | model | calibration | met (stretch) |
+| dither_tap (stretch) | <= 20 | 36.1 | 36.7 | 36.7 | % |  | model | calibration | missed (stretch) |
+| sndr_mismatch (stretch) | >= 61 |  |  |  | dB | 64.89 +- 0.5366 (8 samples) | model | calibration | met (stretch) |
+| function_typ | >= 61 | 83.1 | 83.1 | 83.1 | dB |  | extracted array | stage_typ | met |
 | function | >= 61 | 82.18 | 82.62 | 83.47 | dB |  | extracted array | stage | met |
-| upper_threshold | >= -50, <= 50 |  |  |  | mV | 2.812 +- 35.57 (20 samples) | schematic | subadc | met |
-| lower_threshold | >= -50, <= 50 |  |  |  | mV | 3.438 +- 35.32 (20 samples) | schematic | subadc | met |
-| cm_phase_margin | >= 45 | 54.06 | 55.85 | 58.87 | deg |  | extracted array | loop | met |
+| upper_threshold | >= -50, <= 50 |  |  |  | mV | 2.938 +- 37.74 (20 samples) | schematic | subadc | met |
+| lower_threshold | >= -50, <= 50 |  |  |  | mV | 3.6 +- 37.96 (20 samples) | schematic | subadc | met |
+| cm_phase_margin | >= 45 | 54.09 | 55.86 | 58.95 | deg |  | phase-2 network, extracted array | loop | met |
 | startup | <= 1000 | 149.1 | 149.1 | 399.1 | ns |  | extracted array | startup | met |
-| model_agreement | <= 0.2 | 0.016 | 0.0207 | 0.0225 | % FS |  | model against the extracted array | model | met |
+| model_agreement | <= 0.2 | 0.0049 | 0.0065 | 0.0137 | % FS |  | model against the extracted array | model | met |
 | logic_bench | <= 0 | 0 | 0 | 0 |  |  | RTL | logic | met |
 | logic_reset | <= 0 | 0 | 0 | 0 |  |  | RTL | reset | met |
 | flow_violations | <= 0 | 0 | 0 | 0 |  |  | RTL through the flow | flow | met |
@@ -39,17 +39,18 @@ Least, typical and greatest are taken over the four corners (tt_1v20_27c, ss_1v0
 | bootstrap_stress | <= 1.65 | 1.346 | 1.388 | 1.411 | V |  | extracted array | settling | met |
 | small_settling | <= 0.1 | 0.0011 | 0.0011 | 0.0087 | % |  | extracted array | settling | met |
 | peak_residue | <= 1 | 0.8608 | 0.8619 | 0.8626 | Vref |  | extracted array | settling | met |
-| ota_offset | >= -5, <= 5 |  |  |  | mV | 0.2046 +- 2.31 (8 samples) | extracted array | offset | met |
-| dac_delta | >= -0.1, <= 0.1 |  |  |  | % | -0.000678 +- 0.06058 (20 samples) | extracted array | capacitors | met |
-| dac_dither_ratio | >= -0.3, <= 0.3 |  |  |  | % | 0.01425 +- 0.1759 (20 samples) | extracted array | capacitors | met |
-| input_dac_ratio | >= -0.15, <= 0.15 |  |  |  | % | -0.01452 +- 0.09308 (20 samples) | extracted array | capacitors | met |
-| stage_upper_threshold | >= -50, <= 50 | 3 | 3 | 3 | mV |  | extracted array | thresholds | met |
-| stage_lower_threshold | >= -50, <= 50 | -3 | -3 | -3 | mV |  | extracted array | thresholds | met |
-| decision_margin | >= 0 | 68.5 | 247.2 | 318.6 | ps |  | extracted array | thresholds | met |
+| ota_offset | >= -5, <= 5 |  |  |  | mV | 0.2042 +- 2.311 (8 samples) | extracted array | offset | met |
+| dac_delta | >= -0.1, <= 0.1 |  |  |  | % | -0.009858 +- 0.0606 (20 samples) | extracted array | capacitors | met |
+| dac_dither_ratio | >= -0.3, <= 0.3 |  |  |  | % | 0.03259 +- 0.1759 (20 samples) | extracted array | capacitors | met |
+| input_dac_ratio | >= -0.15, <= 0.15 |  |  |  | % | -0.005267 +- 0.09309 (20 samples) | extracted array | capacitors | met |
+| stage_upper_threshold | >= -50, <= 50 | 0.56 | 1.44 | 1.69 | mV |  | extracted array | thresholds | met |
+| stage_lower_threshold | >= -50, <= 50 | -1.69 | -1.44 | -0.56 | mV |  | extracted array | thresholds | met |
+| decision_margin | >= 0 | 69.8 | 232.4 | 299.3 | ps |  | extracted array | thresholds | met |
+| model_agreement_typical | <= 0.2 | 0.0065 | 0.0065 | 0.0065 | % FS |  | model against the extracted array | model | met |
 
 ## Calibration
 
-After 2^26 conversions of the 1.9 MHz, -1 dBFS sine at typical the logic gave a dither weight of 271.36 codes (4096/15 = 273.07 nominal) and delta = -0.0092 %. The spectra below are 16384 conversions with 1559 sine periods, taken without a window, so the sine takes one bin.
+After 2^26 conversions of the 1.9 MHz, -1 dBFS sine at typical the logic gave a dither weight of 271.33 codes (4096/15 = 273.07 nominal) and delta = -0.0184 %. The spectra below are 16384 conversions with 1559 sine periods, taken without a window, so the sine takes one bin.
 
 ![output spectrum before and after calibration, model, tt_1v20_27c](spectrum.png)
 

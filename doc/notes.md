@@ -79,6 +79,7 @@ Each entry is a design failure met while building the stage, with its cause and 
 
 - With xtrtol=7 the stage's own output 0.2 ns before ph2 falls moved by only 0.04 to 0.05 mV; the rest of the move arose in the next stage's switch-off between ph2's fall and its held sample. A smaller largest step did not help, so the error is made at the edges. Every setting that cut the points moved that held sample by more than a sixth of a step, and chgtol, which sets the tolerance of the small logic charges, buys back the accuracy only with the points. xtrtol is read as a whole number (1.5 gave the results of 1). The stage records therefore keep trtol at 1 and take KLU alone, about 8% less CPU time, short of the 0.6 we aimed at.
 - The other benches were cut instead. The ota, loop and noise benches solve the phase-2 network alone (bias, OTA, array, bootstraps and next stage) from one network period of their own, in 12 to 26 s of CPU a run against 197 to 285 s, with no whole-stage period (Benches). The thresholds bench searches both thresholds by bisection in bench logic, 22 periods a run instead of 46, with KLU and xtrtol=2, which moved the thresholds by at most one bracket step of 0.125 mV and the decision margin by 3 ps at tt_1v20_27c and ss_1v08_m40c (xtrtol=7 moved the margin by 27 ps at ss_1v08_m40c). The model's whole-stage run has two warm-up conversions instead of four and no idle conversion at its end (30 periods), and the calibration bench runs only the warm-up and the 12 steps (14 periods) instead of 33. Over 8 conversions at tt_1v20_27c, ss_1v08_m40c and ff_1v32_m40c the step fit, dither ratio and hold gain moved by under 0.013 mV with two warm-up conversions; one record residue near the lower threshold moved by 0.026 mV at ss_1v08_m40c, where a control run with six warm-up conversions agreed with two within 2.2 uV, so the run with four was the odd one. The planted fault dac_choice fails a row of the model bench at tt_1v20_27c alone (model_agreement_typical, 49.7% FS with the fault), so its run costs one model run instead of four. The offset bench reads conversions 4 and 5 instead of 10 and 11 (one sample gave the same offset within 0.2 uV), and the start-up bench stops at 1.36 us instead of 1.8 us.
+- In the last clean-clone run the calibration's phase-2 network of mismatch sample 4 (seed 1, tt_1v20_27c) failed gmin stepping, true gmin stepping and source stepping at one operating point, and ngspice found it by its transient operating point: 505 s of CPU against 13 to 24 s for the other eleven runs, with figures like the others (DAC estimate ratio 0.252, SNDR 65.1 dB). The bench's time-out covers it; why that sample's point is hard has not been looked into.
 - With the shorter schedule the calibration's whole-stage run of mismatch sample 8 (seed 1, tt_1v20_27c) stopped on 'timestep too small' at vrefp as phase 2 of its tenth conversion started, in a whole signoff run before the last clean-clone run. The same deck stopped at the same point with the default solver instead of KLU and with itl4=40, and ran through at reltol=1e-3 (118 against 75 s of CPU). The model's extraction now runs a whole-stage deck that stops on 'timestep too small' once more at reltol=1e-3 and says so in its log; sample 8 then gave a DAC estimate ratio of 0.260 and 65.1 dB of SNDR.
 - The subadc bench runs the clock generator and the input bootstraps with the comparators, so that the plates and clocks are the stage's. It now searches both thresholds in one transient with the thresholds bench's search logic in d_cosim (without the dither LFSR), upper and lower conversions in turn after two at zero input, ten a threshold over 150 +- 128 mV, which leaves a 0.25 mV bracket; a threshold outside that window fails the bench. A sample simulates 1081 ns (22 clock periods) instead of eighteen 125 ns transients at reltol=1e-4, and took 41 to 49 s of CPU at the four corners against about 220 s (signoff sim, no mismatch, schematic). It runs gear at reltol=1e-3 with KLU, xtrtol=7 and a 2 ns print step, which gave the same thresholds at the four corners, within 0.06 mV at tt_1v20_27c of a 12-step run of the former bench at reltol=1e-4. reltol=2e-3 moved both thresholds by 0.5 mV at ff_1v32_m40c and was not kept.
 
