@@ -198,7 +198,7 @@ The budget is about 200 core-minutes on the slower machines of the kind, which 2
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; the decoder's small gates are subcircuits of their own in its file |
 | layout/ | the Magic Tcl script that draws the array and its switches, and the script that draws doc/array.png |
-| rtl/ | the dither LFSR, the calibration logic and their d_cosim wrappers |
+| rtl/ | the dither LFSR, the calibration logic, the threshold search of the thresholds and subadc benches, and their d_cosim wrappers |
 | model/ | the real-number SystemVerilog stage and the bench that runs it on a stimulus file |
 | benches/ | ngspice decks, the command benches, the logic and calibration testbenches, and the scripts that turn their records into figures; benches/crossings.toml for `make crossings`, benches/cal.toml for `make cal` |
 | flow/ | the OpenROAD flow script of the calibration logic, its configuration and constraints |
