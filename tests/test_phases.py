@@ -60,20 +60,20 @@ def test_one_in_each_window():
 
 
 def test_raw_file_keeps_repeated_names():
-    names, data = waves.read_raw(CASES / "noise_sources.raw")
+    names, data = waves.read_raw(CASES / "noise_sources_raw.txt")
     assert names[0] == "frequency" and names.count("onoise_n.xa.xm1.nmos_flicker") == 1
     assert data.shape == (3, 9)
     assert data[1, 0] == pytest.approx(1e6)
 
 
-@pytest.mark.parametrize("name", ["noise_garbled.raw", "wave_good.txt", "missing.raw"])
+@pytest.mark.parametrize("name", ["noise_garbled_raw.txt", "wave_good.txt", "missing.raw"])
 def test_bad_raw_files_fail(name):
     with pytest.raises(waves.WaveError):
         waves.read_raw(CASES / name)
 
 
 def test_sources_leave_device_totals_out():
-    frequency, total, sources = noise.read_sources(CASES / "noise_sources.raw")
+    frequency, total, sources = noise.read_sources(CASES / "noise_sources_raw.txt")
     names = [name for name, _ in sources]
     assert "onoise_n.xa.xm1.nmos" not in names and "onoise_n.xnext_ac.xsw.nmos" not in names
     assert "onoise_r.xb.r1" in names
@@ -82,7 +82,7 @@ def test_sources_leave_device_totals_out():
 
 
 def test_taking_out_the_next_stage():
-    _, total, sources = noise.read_sources(CASES / "noise_sources.raw")
+    _, total, sources = noise.read_sources(CASES / "noise_sources_raw.txt")
     removed = [density for name, density in sources if ".xnext_ac." in name]
     own = noise.own_density(total, removed)
     assert own == pytest.approx([5e-9, np.hypot(0.4e-9, 3e-9), 3e-9], rel=1e-6)
@@ -94,6 +94,6 @@ def test_taking_out_more_than_the_total_fails():
 
 
 def test_sources_that_miss_the_total_fail():
-    _, total, sources = noise.read_sources(CASES / "noise_sources.raw")
+    _, total, sources = noise.read_sources(CASES / "noise_sources_raw.txt")
     with pytest.raises(ValueError):
         noise.check_sum(total, [density for name, density in sources if "xnext_ac" not in name])

@@ -162,7 +162,7 @@ The other benches that hold the array ran once on the extracted view at tt_1v20_
 - The first delayed-dither tap is near zero, because every capacitor is reset for 24 ns (design review, finding 8), so its error is not taken relative to the tap alone. The bench prints 100 |estimate - tap| / max(|tap|, 3 sigma), where tap is the model's own first tap from its capacitor values and residues, and sigma is the spread of an estimate averaged over the three dither bits: the rms backend code over the calibration divided by the dither weight and by the square root of three times the number of conversions. The testbench keeps the code's sum of squares over the same window as the logic.
 - The calibration record is 16384 conversions with 1559 sine periods (1.903 MHz). 1559 is prime, so the sine takes exactly one bin and no window is applied. SNDR counts every bin but DC and the signal's, and SFDR is the signal over the largest of them. The testbench also rebuilds the output with the nominal weights (4096 codes for q, 4096/15 for each dither bit and no delta), which gives the spectrum before calibration.
 - In make cal the backend code of the d_cosim window is made in the deck from the next stage's held sample, one behavioural source a bit into adc_bridges with a single threshold. The next stage holds conversion n from ph2's fall until phase 2 of conversion n+1 starts, after CLK rises, so the code is steady when the logic reads it on that rise. The post script checks this: it compares the code just before each CLK rise with the one quantized from the held sample 3 ns after ph2's fall, and fails on any difference.
-- tests/cases/noise_sources.raw and noise_garbled.raw are hand-written inputs of about 1 kB in ngspice's ASCII raw format, for the tests of the noise reader; they are not simulation output.
+- tests/cases/noise_sources_raw.txt and noise_garbled_raw.txt are hand-written inputs of about 1 kB in ngspice's ASCII raw format, for the tests of the noise reader; they are not simulation output.
 
 - The ota, loop and noise benches and the model's network took their phase-2 operating point from a 400 ns transient of the whole stage, and the held copy of the network contained the clock generator, decoder and sub-ADC. It cost 200 to 290 s of CPU a run and failed whenever those cells changed (design review, case 25). The network is now the bias, OTA, array, input and VCM bootstraps and the next stage's input network alone. Copies of the clock generator's last stages drive its phase lines, and gates of the decoder's output sizes drive the dither lines. It runs one phase 1 into phase 2 on its own, is then held and solved as before, and takes 12 to 26 s of CPU a run (signoff sim, extracted array, four corners). DC gain, both phase margins and the noise moved by at most 0.09 dB, 0.17 degrees and 2.4 uVrms.
 - The first such transient left Cx plate b on the 1 Tohm shunts at 0.25 V. Its step onto VCM kicked VCMI, and M's common mode came out 96 mV high at tt_1v20_27c. Plate b now starts on VCM.
