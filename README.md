@@ -186,7 +186,7 @@ The time per period fell by 7%, from KLU alone, against the 0.6 we aimed at. Eve
 | planted faults | 3 | 30 (dac_choice at tt_1v20_27c) | 30 | 3.1 |
 | flow | 1 | none | 0 | 16.3 of wall time, two threads |
 
-CPU minutes are each bench's wall time summed over its runs, which the machine's eight jobs at a time kept close to one core a run. The calibration's 182 periods include one rerun: its sample 8 stopped on 'timestep too small' at reltol=2e-3 and ran through at 1e-3, as the extraction allows (doc/notes.md, Simulation time). Outside the two function records the whole-stage benches simulate 659 periods, and their CPU time, the calibration's 2^26-conversion model runs and networks left out, is that of about 460 periods of the stage bench.
+CPU minutes are each bench's wall time summed over its runs, which the machine's eight jobs at a time kept close to one core a run. The calibration's 182 periods include one rerun: its sample 8 stopped on 'timestep too small' at reltol=2e-3 and ran through at 1e-3, as the extraction allows (doc/notes.md, Simulation time). Outside the two function records the whole-stage benches simulate 659 periods, and their CPU time, the calibration's 2^26-conversion model runs and networks left out, is that of about 445 periods of the stage bench.
 
 The budget is about 200 core-minutes on the slower machines of the kind, which 2 cores finish inside CI's 120 minutes. This run would take about 262 core-minutes there, so a 2-core machine of that speed would need about 131 minutes, and one of this machine's speed about 118. The budget is not met, and stands in signoff/pending (run_budget). The two function records, which are kept as they are, take 84 of the 236 core-minutes. Every `minutes` in the configurations is at least three times the longest run of its bench scaled to the slower machines (stage_typ 125 minutes against at most 36.5 here, stage 50 against 13.7, calibration 40 against 10.9, flow 65 against 18.6). That longest calibration run is mismatch sample 4, whose phase-2 network failed gmin and source stepping at one operating point and found it by the transient operating point, in 505 s of CPU against 13 to 24 s for the other runs.
 
