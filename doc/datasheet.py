@@ -281,7 +281,7 @@ The transfer in differential volts is out = 2 vin - q (1 + delta s) Vref + (Vref
 
 ## Results
 
-Least, typical and greatest are taken over the four corners (tt_1v20_27c, ss_1v08_95c, ss_1v08_m40c, ff_1v32_m40c). A row with mismatch samples gives their mean and 3 sigma at tt_1v20_27c instead. The view says what was simulated: the extracted array with the rest of the stage as schematic, the schematic alone, or the real-number model with its parameters from the block benches at the same corner and sample. Transient benches are noiseless, and the noise row is an estimate from .noise with the sampled kT/C; the model adds that noise to the calibration record.
+Least, typical and greatest are taken over the four corners (tt_1v20_27c, ss_1v08_95c, ss_1v08_m40c, ff_1v32_m40c), and the status is that of these four corners: dc_gain and input_noise miss at ff_1v08_95c and ff_1v32_95c, which stand in signoff/pending. A row with mismatch samples gives their mean and 3 sigma at tt_1v20_27c instead. The view says what was simulated: the extracted array with the rest of the stage as schematic, the schematic alone, or the real-number model with its parameters from the block benches at the same corner and sample. Transient benches are noiseless, and the noise row is an estimate from .noise with the sampled kT/C; the model adds that noise to the calibration record. The results hold with the benches' next stage on outp and outn: 15 Cu a side sampled on its bottom plate through a bootstrapped 10 um NMOS switch, plate a clamped to 0.3 V by a 4 um NMOS until ph2 falls. A lighter next stage, or one sampled on its top plate without the clamp, misses the noise row at typical transistors when hot.
 
 {table}
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through two reviews that worked from the specification and the plan alone, and the first whole stage through a third, which ran short cases of it at ss_1v08_m40c. The table keeps every fault they showed with a failing case, what we did about it, and the run that shows the fix holds. Cases 1 to 10 come from the first review, 11 to 13 from the second and 14 to 18 from the third. Cases 19 to 25 come from a fourth review of the built stage, which ran short cases at points of the specification's range that no sign-off corner takes and a whole clean-clone run on a second machine of the same kind.
+The plan went through two reviews that worked from the specification and the plan alone, and the first whole stage through a third, which ran short cases of it at ss_1v08_m40c. The table keeps every fault they showed with a failing case, what we did about it, and the run that shows the fix holds. Cases 1 to 10 come from the first review, 11 to 13 from the second and 14 to 18 from the third. Cases 19 to 25 come from a fourth review of the built stage, which ran short cases at points of the specification's range that no sign-off corner takes and a whole clean-clone run on a second machine of the same kind. Case 26 comes from a reading of the documents against the noise bench.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,8 @@ The plan went through two reviews that worked from the specification and the pla
      - major
      - The ota, loop and noise benches now solve the phase-2 network alone (bias, OTA, array, bootstraps and next stage), with no sub-ADC, decoder or clock generator, so those cells can no longer break them. The better comparator and threshold rows over mismatch at the fast corner are not built yet.
      - ota, loop and noise benches at every corner; the comparator part listed in signoff/pending (``crossing_comparator_mismatch``)
+   * - 26
+     - No document named the next stage the results hold with; a lighter one misses the noise row hot at typical. Every binding row was called met beyond the four corners.
+     - minor
+     - Named in README and datasheet; claim narrowed.
+     - noise bench

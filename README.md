@@ -65,9 +65,9 @@ The figures come from ngspice and, for the rows marked model, from the real-numb
 | DAC to dither ratio error, mean -+ 3 sigma of 20 samples (dac_dither_ratio, project) | within 0.3 % | -0.143 / +0.209 |  |  |  | extracted array alone | capacitors |
 | Cx to DAC ratio error, mean -+ 3 sigma of 20 samples (input_dac_ratio, project) | within 0.15 % | -0.098 / +0.088 |  |  |  | extracted array alone | capacitors |
 
-Every binding row is met. The mismatch rows draw from seed 1 at tt_1v20_27c only; the three other corners of a mismatch row are not run. Stretch rows gate nothing: SFDR after calibration is met, and the first delayed-tap estimate is not (36.1 to 36.7% against 20%). Every capacitor is reset for 24 ns, so the model's tap is at most 1.5e-8 of the dither weight at three corners and 6.4e-6 at ss_1v08_m40c, while the estimate over 2^26 conversions spreads by about 3.6e-4 of it. The bench divides the error by the larger of the tap and three times that spread, so for a zero tap it prints the estimate's own scatter, 27 to 37% in the runs so far (design review, case 8; doc/notes.md, Calibration). The logic applied no tap in any of these runs.
+Every binding row is met at the four signoff corners. The OTA's DC gain and the noise miss at ff_1v08_95c and ff_1v32_95c, which stand in signoff/pending. The mismatch rows draw from seed 1 at tt_1v20_27c only; the three other corners of a mismatch row are not run. Stretch rows gate nothing: SFDR after calibration is met, and the first delayed-tap estimate is not (36.1 to 36.7% against 20%). Every capacitor is reset for 24 ns, so the model's tap is at most 1.5e-8 of the dither weight at three corners and 6.4e-6 at ss_1v08_m40c, while the estimate over 2^26 conversions spreads by about 3.6e-4 of it. The bench divides the error by the larger of the tap and three times that spread, so for a zero tap it prints the estimate's own scatter, 27 to 37% in the runs so far (design review, case 8; doc/notes.md, Calibration). The logic applied no tap in any of these runs.
 
-The noise row adds the charge frozen on the summing nodes (kT times the capacitance on M, read by AC at 1 MHz in phase 1 with the outputs at their phase-1 common mode) to the .noise of the phase-2 loop read at the next stage's held sample behind its bootstrapped switch, from 1 kHz to 10 GHz, with the next stage's own devices taken out.
+The noise row adds the charge frozen on the summing nodes (kT times the capacitance on M, read by AC at 1 MHz in phase 1 with the outputs at their phase-1 common mode) to the .noise of the phase-2 loop read at the next stage's held sample behind its bootstrapped switch, from 1 kHz to 10 GHz, with the next stage's own devices taken out. The row holds with that next stage, the one the Ports table gives for outp and outn. A lighter next stage, or one sampled on its top plate without the clamp, holds more of the OTA's phase-2 noise and misses the row at typical transistors when hot.
 
 The model bench runs 16 whole-stage conversions after 2 of warm-up and 12 at fixed inputs that give the model its DAC-to-dither step ratio (design review, case 12), with samples 1 mV apart around the upper threshold, and feeds the transistors' own decisions into the model (case 3). The calibration bench takes its model's parameters from the capacitor bench, the 12 step conversions, the switches and the phase-2 network at the corner and sample, with the comparator thresholds at their design values, and runs the model with the logic for 2^26 conversions of the 1.9 MHz, -1 dBFS sine, then reads SNDR and SFDR from a coherent record of 16384 corrected codes; before calibration, with nominal weights, the same record gives 55.8 dB of SNDR at tt_1v20_27c. The DAC estimate ratio is |delta estimate - delta| over the larger of 0.1 |delta| and 3e-4, with delta from the array's own capacitor bench at the same corner and sample.
 
@@ -115,7 +115,7 @@ The flow bench (flow/run.sh) runs the stock OpenROAD flow on the calibration log
 | port | direction | meaning |
 |---|---|---|
 | vinp, vinn | in | differential input, common mode VCM |
-| outp, outn | out | residue, common mode VCMO near VDD/2 |
+| outp, outn | out | residue, common mode VCMO near VDD/2. The results hold with the benches' next stage on these outputs (benches/next_stage.spi): 15 Cu a side sampled on its bottom plate through a bootstrapped 10 um NMOS switch, plate a clamped to 0.3 V by a 4 um NMOS until ph2 falls. |
 | vrefp, vrefn, vcm | in | references, 0.9 V, 0.3 V and 0.6 V |
 | ibias | in | 20 uA into the bias block, from vdd |
 | clk | in | 20 MHz clock; phase 2 follows its high half |
