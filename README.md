@@ -25,7 +25,7 @@ with Vref = 0.6 V (VREFP 0.9 V, VREFN 0.3 V), q = dp - dm, and thresholds at plu
 
 ## Results
 
-The figures come from ngspice and, for the rows marked model, from the real-number model in Verilator with its parameters taken from block benches at the same corner and sample. The stage benches and the model's block benches simulate the capacitor array and its switches extracted from the layout (layout/array.tcl, capacitances only) and the rest of the stage (OTA, bias, sub-ADC, clock generator, decoder, bootstraps) as hand-written schematic with wire estimates; this view is called extracted array below. The small-signal benches (ota, loop, noise) simulate the phase-2 network alone in the same view: bias, OTA, array, bootstraps and the next stage's input network, with the phase and plate lines driven by copies of the clock generator's and decoder's last gates (phase-2 network below). The block benches subadc and clockgen are schematic alone. Each figure names its bench, run with `signoff sim signoff/bazmdac.toml BENCH --corner CORNER`; all of them come from one `signoff run signoff/bazmdac.toml` inside `bash .ci/run` on a clean clone of 4bb0ab8 (2026-12-21, 44.9 minutes on 8 cores; see Run times), which gave the same figures as the run of a9ddcd5 before it. Transient benches are noiseless, so the SINAD figures carry no circuit noise. The noise row is an estimate from .noise and the sampled kT C, and the calibration adds that estimate to the model as Gaussian noise.
+The figures come from ngspice and, for the rows marked model, from the real-number model in Verilator with its parameters taken from block benches at the same corner and sample. The stage benches and the model's block benches simulate the capacitor array and its switches extracted from the layout (layout/array.tcl, capacitances only) and the rest of the stage (OTA, bias, sub-ADC, clock generator, decoder, bootstraps) as hand-written schematic with wire estimates; this view is called extracted array below. The small-signal benches (ota, loop, noise) simulate the phase-2 network alone in the same view: bias, OTA, array, bootstraps and the next stage's input network, with the phase and plate lines driven by copies of the clock generator's and decoder's last gates (phase-2 network below). The block benches subadc and clockgen are schematic alone. Each figure names its bench, run with `signoff sim signoff/bazmdac.toml BENCH --corner CORNER`; all of them come from one `signoff run signoff/bazmdac.toml` inside `bash .ci/run` on a clean clone of 4c951c7 (2026-12-22, 19.2 minutes on 8 cores; see Run times), which gave the same figures as the clean-clone runs of 4bb0ab8 and a9ddcd5 before it. Transient benches are noiseless, so the SINAD figures carry no circuit noise. The noise row is an estimate from .noise and the sampled kT C, and the calibration adds that estimate to the model as Gaussian noise.
 
 | row | limit | tt_1v20_27c | ss_1v08_95c | ss_1v08_m40c | ff_1v32_m40c | view | bench |
 |---|---|---|---|---|---|---|---|
@@ -166,31 +166,31 @@ Every row not met and every part not built yet stands in signoff/pending with it
 
 ## Run times
 
-Machines of this kind differ in speed by up to 2.6 times, so a run's CPU time is given with the machine's seconds a whole-stage clock period. The clean-clone `bash .ci/run` of 4bb0ab8 (after it only documents and the flow's time-out changed) took 44.9 minutes of wall time on this 8-core machine and 236 core-minutes (14040 s of user and 126 s of system time, from bash's time around the whole run), with SIGNOFF PASS for both configurations. Its stage bench at tt_1v20_27c ran 73 periods in 756 s, 10.3 s a period. The run of a9ddcd5 before it, with the same figures, took 47.5 minutes and 248 core-minutes. The stage deck of 55ad08d, run beside today's on this machine while a whole signoff run loaded it, took 811 s of user time against 751 s, 11.1 against 10.3 s a period, a ratio of 0.93. The slower machines of the kind took 12.3 s a period with that deck, so they are about a tenth slower than this one.
+Machines of this kind differ in speed by about three times (12.3 s of a core a whole-stage clock period on the slower ones, 3.6 to 4.3 s on this one), so a run's CPU time is given with the machine's seconds a period. The clean-clone `bash .ci/run` of 4c951c7 (after it only the README and signoff/pending changed) took 19.2 minutes of wall time on this 8-core machine and 102 core-minutes (6047 s of user and 79 s of system time, from bash's time around the whole run), with SIGNOFF PASS for both configurations. Its stage bench at tt_1v20_27c ran 73 periods in 316 s, 4.3 s a period. The clean-clone runs of 6bc6009 and 2fd58c5 just before it on the same machine, which differ from it in time-outs alone, took 18.8 and 17.4 minutes and 102 and 93 core-minutes at 4.3 and 3.6 s a period, with the same figures. The clean-clone run of 4bb0ab8, on an earlier machine at 10.3 s a period, took 44.9 minutes and 236 core-minutes. On that machine the stage deck of 55ad08d, run beside today's, took 11.1 against 10.3 s a period, a ratio of 0.93; the slower machines of the kind took 12.3 s a period with that deck.
 
-The time per period fell by 7%, from KLU alone, against the 0.6 we aimed at. Every looser truncation tolerance, and the trapezoidal rule, moved the next stage's held sample by more than a sixth of a 13-bit step, so the function records keep their integration settings (doc/notes.md, Simulation time, gives every setting tried with its figures). The other benches were cut instead:
+The time per period fell by 7%, from KLU alone, against the 0.6 we aimed at. Every looser truncation tolerance, and the trapezoidal rule, moved the next stage's held sample by more than a sixth of a 13-bit step, so the function records keep their integration settings (doc/notes.md, Simulation time, gives every setting tried with its figures). The other benches were cut instead. CPU minutes below are from the run of 4c951c7:
 
 | bench | runs | whole-stage periods a run | periods | CPU minutes |
 |---|---|---|---|---|
-| stage_typ | 1 | 209 | 209 | 33.1 |
-| stage | 4 corners | 73 | 292 | 51.2 |
-| settling | 4 corners | 12, then 8 of 225 ns | 80 | 11.9 |
-| thresholds | 4 corners | 22 | 88 | 13.5 |
-| startup | 4 corners | 27 | 108 | 12.2 |
-| offset | 8 samples | 6.4 | 51 | 4.4 |
-| model | 4 corners | 30 | 120 | 9.8 |
-| calibration | 4 corners, 8 samples | 14 | 182 | 43.3 |
-| ota, loop, noise | 12 | none (one period of the phase-2 network) | 0 | 3.0 |
-| subadc | 20 samples | none (22 periods of the sub-ADC alone) | 0 | 15.8 |
-| clockgen, capacitors, logic, reset | | none | 0 | 2.0 |
-| planted faults | 3 | 30 (dac_choice at tt_1v20_27c) | 30 | 3.1 |
-| flow | 1 | none | 0 | 16.3 of wall time, two threads |
+| stage_typ | 1 | 209 | 209 | 14.8 |
+| stage | 4 corners | 73 | 292 | 21.6 |
+| settling | 4 corners | 12, then 8 of 225 ns | 80 | 4.1 |
+| thresholds | 4 corners | 22 | 88 | 6.6 |
+| startup | 4 corners | 27 | 108 | 5.3 |
+| offset | 8 samples | 6.4 | 51 | 2.6 |
+| model | 4 corners | 30 | 120 | 5.3 |
+| calibration | 4 corners, 8 samples | 14 | 182 | 16.3 |
+| ota, loop, noise | 12 | none (one period of the phase-2 network) | 0 | 1.2 |
+| subadc | 20 samples | none (22 periods of the sub-ADC alone) | 0 | 6.8 |
+| clockgen, capacitors, logic, reset | | none | 0 | 1.4 |
+| planted faults | 3 | 30 (dac_choice at tt_1v20_27c) | 30 | 2.0 |
+| flow | 1 | none | 0 | 7.4 of wall time, two threads |
 
-CPU minutes are each bench's wall time summed over its runs, which the machine's eight jobs at a time kept close to one core a run. The calibration's 182 periods include one rerun: its sample 8 stopped on 'timestep too small' at reltol=2e-3 and ran through at 1e-3, as the extraction allows (doc/notes.md, Simulation time). Outside the two function records the whole-stage benches simulate 659 periods, and their CPU time, the calibration's 2^26-conversion model runs and networks left out, is that of about 445 periods of the stage bench.
+CPU minutes are each bench's wall time summed over its runs, which the machine's eight jobs at a time kept close to one core a run. The calibration's 182 periods include one rerun: its sample 8 stopped on 'timestep too small' at reltol=2e-3 and ran through at 1e-3, as the extraction allows (doc/notes.md, Simulation time). Outside the two function records the whole-stage benches simulate 659 periods; in the run of 4bb0ab8 their CPU time, the calibration's 2^26-conversion model runs and networks left out, was that of about 445 periods of the stage bench.
 
-The budget is about 200 core-minutes on the slower machines of the kind, which 2 cores finish inside CI's 120 minutes. This run would take about 262 core-minutes there, so a 2-core machine of that speed would need about 131 minutes, and one of this machine's speed about 118. The budget is not met, and stands in signoff/pending (run_budget). The two function records, which are kept as they are, take 84 of the 236 core-minutes. Every `minutes` in the configurations is at least three times the longest run of its bench scaled to the slower machines (stage_typ 125 minutes against at most 36.5 here, stage 50 against 13.7, calibration 40 against 10.9, flow 65 against 18.6). That longest calibration run is mismatch sample 4, whose phase-2 network failed gmin and source stepping at one operating point and found it by the transient operating point, in 505 s of CPU against 13 to 24 s for the other runs.
+The budget is about 200 core-minutes on the slower machines of the kind, which 2 cores finish inside CI's 120 minutes. Scaled by 12.3 over 4.3 s a period, the run of 4c951c7 would take about 290 core-minutes there (the run of 4bb0ab8, scaled by 12.3 over 10.3, about 282), so a 2-core machine of that speed would need about 145 minutes, and one of this machine's speed about 51. The budget is not met, and stands in signoff/pending (run_budget). The two function records, which are kept as they are, take 36 of the 102 core-minutes. Every `minutes` in the configurations is at least three times the longest run of its bench in the three clean-clone runs on this machine, scaled to 12.3 s a period (stage_typ 145 minutes against 131, stage 60 against 52, thresholds 25 against 19, calibration 45 against 38, flow 75 against 69, startup 15 against 13, settling 15 against 11, model 20 against 12, subadc and logic 6 against 5). The longest calibration run is mismatch sample 4, whose phase-2 network fails gmin and source stepping at one operating point and finds it by the transient operating point, in 189 s of CPU against 8 to 10 s for the other runs in the run of 4c951c7.
 
-`make cal` on a fresh clone, its builds included, took 5.8 minutes and 5.9 core-minutes. That was measured on the faster machine of the previous clean-clone runs (4.7 to 6.6 s a period).
+`make cal` on a fresh clone, its builds included, took 5.8 minutes and 5.9 core-minutes. That was measured on an earlier machine of 4.7 to 6.6 s a period.
 
 ## Layout of the repository
 
