@@ -188,7 +188,7 @@ The time per period fell by 7%, from KLU alone, against the 0.6 we aimed at. Eve
 
 CPU minutes are each bench's wall time summed over its runs, which the machine's eight jobs at a time kept close to one core a run. The calibration's 182 periods include one rerun: its sample 8 stopped on 'timestep too small' at reltol=2e-3 and ran through at 1e-3, as the extraction allows (doc/notes.md, Simulation time). Outside the two function records the whole-stage benches simulate 659 periods; in the run of 4bb0ab8 their CPU time, the calibration's 2^26-conversion model runs and networks left out, was that of about 445 periods of the stage bench.
 
-The budget is about 200 core-minutes on the slower machines of the kind, which 2 cores finish inside CI's 120 minutes. Scaled by 12.3 over 4.3 s a period, the run of 4c951c7 would take about 290 core-minutes there (the run of 4bb0ab8, scaled by 12.3 over 10.3, about 282), so a 2-core machine of that speed would need about 145 minutes, and one of this machine's speed about 51. The budget is not met, and stands in signoff/pending (run_budget). The two function records, which are kept as they are, take 36 of the 102 core-minutes. Every `minutes` in the configurations is at least three times the longest run of its bench in the three clean-clone runs on this machine, scaled to 12.3 s a period (stage_typ 145 minutes against 131, stage 60 against 52, thresholds 25 against 19, calibration 45 against 38, flow 75 against 69, startup 15 against 13, settling 15 against 11, model 20 against 12, subadc and logic 6 against 5). The longest calibration run is mismatch sample 4, whose phase-2 network fails gmin and source stepping at one operating point and finds it by the transient operating point, in 189 s of CPU against 8 to 10 s for the other runs in the run of 4c951c7.
+The budget is about 200 core-minutes on the slower machines of the kind, which 2 cores finish inside CI's 120 minutes. Scaled by 12.3 over 4.3 s a period, the run of 4c951c7 would take about 290 core-minutes there (the run of 4bb0ab8, scaled by 12.3 over 10.3, about 282), so a 2-core machine of that speed would need about 145 minutes, and one of this machine's speed about 51. The budget is not met, and stands in signoff/pending (run_budget). The two function records, which are kept as they are, take 36 of the 102 core-minutes. Every `minutes` in the configurations is at least three times the longest run of its bench in the three clean-clone runs on this machine, scaled to 12.3 s a period (time-out against three times that run: stage_typ 145 minutes against 131, stage 60 against 52, thresholds 25 against 19, calibration 45 against 38, flow 75 against 69, startup 15 against 13, settling 15 against 11, model 20 against 12, subadc and logic 6 against 5). The longest calibration run is mismatch sample 4, whose phase-2 network fails gmin and source stepping at one operating point and finds it by the transient operating point, in 189 s of CPU against 8 to 10 s for the other runs in the run of 4c951c7.
 
 `make cal` on a fresh clone, its builds included, took 5.8 minutes and 5.9 core-minutes. That was measured on an earlier machine of 4.7 to 6.6 s a period.
 
